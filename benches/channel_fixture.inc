@@ -1,0 +1,22 @@
+* SCARF channel fixture
+
+* supply and reference, ramped from zero when supply_start is 0
+.param supply_start=1 leak=1n
+vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd})
+iref vdd iref pwl(0 {10u*supply_start} 10u 10u)
+
+* test injection, 50 ohm source
+rinj inj_source inj 50
+
+* threshold, 1 kohm source
+rvth vth_source vth 1k
+
+* detector with its leakage into in
+cdet in 0 20p
+ileak 0 in {leak}
+
+* loads
+cout out 0 2p
+xload trig 0 0 vdd vdd trig_b sky130_fd_sc_hd__inv_1
+
+xchan in inj iref vth out trig vdd 0 scarf_channel

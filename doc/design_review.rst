@@ -1,0 +1,151 @@
+SCARF design review
+===================
+
+The plan of the channel was reviewed before any circuit was drawn. The reviewers worked
+concrete cases through it at the worst corner and reported only faults that they could
+show. The plan was fixed before design started, and a second review of the fixed plan
+followed. This table keeps each finding with the fix and the run that covers it. Corner
+names are those of the sign-off configuration (ss_cold is ss, -40 C, 1.62 V).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PMOS input pairs in the shaper and discriminator, at a 0.66 V common mode, need a
+       common source of 1.73 V at ss_cold, so both stay off and ``trig`` never fires.
+     - serious
+     - Every signal input is an NMOS. The shaper input is a scaled copy of the CSA input
+       device.
+     - ``chain`` and ``startup`` at ss_cold (rows ``function``, ``startup``)
+   * - 2
+     - A CSA PMOS source at an overdrive of 0.45 V needs its gate at 0.03 V at ss_cold,
+       so its bias leg collapses and M1 loses its current.
+     - serious
+     - PMOS sources run near 0.2 V of overdrive with their gates at least 0.3 V above
+       ``vss``. Bias legs are cascoded with NMOS.
+     - ``source_gate_v`` printed by ``pulse`` at each corner (0.33 V at ss_cold)
+   * - 3
+     - A ``vref`` made by a 5 nA device sits in another model bin, 70 to 85 mV away from
+       M1, and its noise reaches the shaper input.
+     - serious
+     - ``vref`` is one finger of M1 at M1's current density and feeds only the gate
+       replica. The shaper biases itself through its own input device.
+     - ``vref_minus_in_mv`` printed by ``pulse``, row ``enc``
+   * - 4
+     - Rx in series with Mpz lets their common node drop 50 mV at 100 fC, so Mpz carries
+       1.4 % of the charge back and the nonlinearity row fails.
+     - serious
+     - Mpz goes straight to the shaper input and Rx is in series with Cpz only.
+     - ``linearity`` at every corner (row ``nonlinearity``)
+   * - 5
+     - Cpz and Rx load the CSA, so CSA and pole-zero network form a quadratic and the
+       10 fC peak lies about 11 % under the ideal chain.
+     - serious
+     - Cs is sized on the whole chain. The model must carry the quadratic.
+     - rows ``gain`` and ``model_agreement`` (the model is not built yet)
+   * - 6
+     - At -40 C and 1.62 V, charging the replica gates at 5 nA takes about 280 us.
+     - serious
+     - The replica runs at 200 nA and an assist lifts the common gate while ``csa_out``
+       stands above ``vref``.
+     - ``startup`` at -40 C and 1.62 V with leakage both ways (row ``startup``)
+   * - 7
+     - At ss_cold with the capacitors low, 100 fC takes ``out`` to 30 mV under ``vdd``.
+     - serious
+     - A resistor from the T-network centre to ``vdd`` sets the baseline about 0.2 V
+       under the shaper input.
+     - ``linearity`` at the crossings (not run yet)
+   * - 8
+     - A PMOS load capacitor on ``csa_out`` is not inverted at ss_cold.
+     - minor
+     - The load is an nfet inversion capacitor with its gate on a filtered ``vdd``.
+     - rows ``peaking`` and ``csa_stability`` at ss_cold
+   * - 9
+     - The first noise budget left out Rx, the shaper and the PMOS 1/f noise.
+     - minor
+     - Every term is carried. A per-device breakdown comes from ``.noise``.
+     - row ``enc``
+   * - 10
+     - The undershoot budget blamed ``vref``. The tail comes from Mf against its copies,
+       and a 1.3 um2 Mf gives 8.5 % mismatch.
+     - minor
+     - Mf and its copies are 20 um2 each.
+     - row ``undershoot``; a mismatch run of ``undershoot`` (not run yet)
+   * - 11
+     - A 100 fC hit at ss_cold asks 150 uA of a 100 uA folded branch.
+     - minor
+     - The folded branch carries 0.2 mA.
+     - row ``nonlinearity`` at ss_cold
+   * - 12
+     - 2 mV of hysteresis lets noisy hits near threshold trigger twice, which noiseless
+       ngspice never shows.
+     - minor
+     - Hysteresis is about 4 mV (0.5 fC).
+     - ``hysteresis_mv`` printed by ``offset``; double triggers need the model's noisy
+       record (not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Discriminator inputs with their sources on ``vss`` run at about 0.2 nA per square
+       at ss_cold with a 0.5 V baseline, so a 2 fC hit is missed.
+     - serious
+     - The input pair runs in common gate. Its sources take ``out`` and ``vth``, and both
+       gates share a replica bias that stands on ``vth``.
+     - ``chain`` and ``walk`` at ss_cold (rows ``function``, ``time_walk``)
+   * - 14
+     - ``noise`` and ``undershoot`` run on the schematic core, so extra capacitance at
+       ``in`` or across Cf and Cpz in the layout is never seen.
+     - serious
+     - Once the core is drawn it is listed with its layout in the models configuration,
+       so every bench runs on the extracted core and a missing netlist fails.
+     - open until the core is drawn (listed in ``signoff/pending``)
+   * - 15
+     - With Rx in the Cpz branch alone, Mf's charge reaches the shaper without the tau1
+       pole. At ff_cold and 100 fC this was estimated at 6 % of full scale.
+     - none found
+     - No change. The ``linearity`` run at ff_cold gives 0.40 % nonlinearity. The
+       100 fC point lies 1.2 % above the 1 fC gain, which is the predicted effect at a
+       fifth of the estimated size.
+     - row ``nonlinearity`` at ff_cold
+
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A shaper made of the CSA cell (inverting) and a second inverting stage is
+       non-inverting, so its shunt feedback would be positive. A source-follower output
+       cannot reach 1.2 V at ss_cold.
+     - serious
+     - The first stage is the scaled CSA input device with a 1:1 PMOS mirror, which does
+       not invert. The second stage is an inverting PMOS common source with Miller
+       compensation.
+     - row ``shaper_stability``
