@@ -11,9 +11,10 @@ vvth vth_source 0 1.2
 .control
 set num_threads=1
 
-* output noise integrated from 100 Hz to 1 GHz
-noise v(out) idet dec 20 100 1g
+* output noise integrated from 100 Hz to 1 GHz, with each device's share
+noise v(out) idet dec 20 100 1g 1
 setplot noise2
+print all > noise_devices.txt
 let output_noise = onoise_total
 
 * output volts per electron at the peak
@@ -22,9 +23,8 @@ tran 0.5n 2.5u 0.5u
 meas tran baseline find v(out) at=0.99u
 meas tran peak max v(out) from=1u to=2u
 let volts_per_electron = (peak - baseline)/(10e-15/1.602177e-19)
-let enc_e = noise2.output_noise/volts_per_electron
 let output_noise_uv = noise2.output_noise*1e6
 echo "output_noise_uv = $&output_noise_uv"
-echo "enc_e = $&enc_e"
+echo "volts_per_electron $&volts_per_electron" > noise_gain.txt
 .endc
 .end

@@ -19,6 +19,10 @@ xmp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=20 ad=0.7 as=0.7
 xmn4 csa_out vbnc sink vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xmn3 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
 
+* sink gate decoupling
+* nfet capacitor, so the noise of the bias tree's line resistor stops near 10 kHz
+xcvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * source gate bias
 * one finger of xmp1 over a slice of xmp2, so its drain sits at the fold level as in xmp1
 xmb1 bias1f bias1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

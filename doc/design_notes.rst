@@ -1,0 +1,118 @@
+SCARF design notes
+==================
+
+Each design failure met while building the channel is kept here with its cause and fix.
+The figures come from schematic runs at the named corner (``signoff sim`` of the named
+bench, or a plain ngspice run where that is said).
+
+Folded cascode left its source in triode
+----------------------------------------
+
+The first CSA put the fold node at 1.65 V at tt, so the PMOS source had 0.15 V across it,
+M1 got 0.89 mA instead of 1.2 mA and the shaper peak was 5.2 mV/fC. The cascode gate
+diode was too wide for its current and sat only 0.15 V below the cascode's own gate
+voltage. The diode now runs at 15 uA, about 5 uA per square, and the fold sits 0.32 V
+under ``vdd`` at tt and 0.28 V at ss_cold.
+
+Source mirror ratio off by 14 %
+-------------------------------
+
+With the PMOS source reference diode-connected, its drain sat 1.1 V under ``vdd`` while
+the source itself sat 0.3 V under it, and channel-length modulation cut the 1:94 ratio to
+1:81. The reference finger now stands on a slice of the cascode, so both drains sit at
+the fold level. The reference sink is cascoded too, because without the cascode its
+drain at 0.66 V gave 30 % more current than the bias unit.
+
+Replica and reference currents from narrow PMOS
+-----------------------------------------------
+
+A 0.42 um wide PMOS meant for 200 nA gave 680 nA, because narrow pfet_01v8 devices have
+a lower threshold. The replica source is now 1 um wide and 5 um long (180 nA), and the
+``vref`` finger gets 1.95 uA, so with the replica's current it carries M1's 2 uA per
+finger. ``vref`` still sits about 9 mV above ``in`` at tt, of which about 5 mV is the
+drain-induced barrier lowering between the two drain levels (4.4 to 5.2 mV at the four
+corners, measured on one finger). The offset only shortens tau_f a little.
+
+Positive loop through a shared bias line
+----------------------------------------
+
+The shaper's pulse changed from 8.1 to 8.7 mV/fC and its peaking from 78 to 92 ns when
+the bench bias was replaced by the bias tree. The output sink coupled ``out`` through its
+Cgd onto the high-impedance ``vbn`` line, which also set the first-stage sink, so a
+second loop around the output stage had positive gain. The output sink now has its own
+200 kohm and 1.25 pF gate filter.
+
+Shaper phase margin of 47 degrees
+---------------------------------
+
+With 1 pF of Miller capacitance the shaper loop crossed over at 92 MHz with 47 degrees,
+and the pulse depended on the output stage current. The output stage now runs at
+300 uA and the Miller capacitor is 1.5 pF, which gives 74 degrees at tt. The loop gain
+comes from ``shaper_loop`` by double injection at the output.
+
+Shaper output polarity
+----------------------
+
+A shaper made of the CSA cell followed by a second inverting stage does not invert, so
+its T-network would close a positive loop. A source follower after the CSA cell cannot
+reach the 1.2 V that 100 fC needs at ss_cold. The first stage is therefore the scaled
+CSA input device with a 1:1 PMOS mirror, which does not invert, followed by an inverting
+PMOS common-source stage with Miller compensation.
+
+Bias noise in the 10 kHz to 1 MHz band
+--------------------------------------
+
+The first ``noise`` run gave 2050 e at tt. The chain from detector to ``out`` is a
+second-order low-pass with no DC block, so reference noise on the PMOS gates passed in
+the 10 kHz to 1 MHz band. The cascode gate reference alone gave 1220 e and the source
+gate reference 450 e. Both gates now have 1 Mohm filters into 20 pF and 10 pF pfet
+capacitors, and ENC at tt fell to 1068 e.
+
+ENC still above the limit
+-------------------------
+
+ENC stays over the 1000 e of the specification at ss_hot. Four attempts are recorded,
+each from the ``noise`` bench on the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - Outcome
+   * - Plan sizing, gate filters at 70 kHz
+     - 2050 e
+     - not run
+     - bias noise in the 10 kHz to 1 MHz band dominates
+   * - Gate filters of 1 Mohm into 20 pF and 10 pF
+     - 1068 e
+     - 1145 e
+     - kept
+   * - Folded branch halved to 0.1 mA
+     - not run
+     - 1082 e
+     - peaking at ss_hot grew to 102 ns, over its 100 ns limit, so the change was undone
+   * - 15 pF nfet capacitor on the CSA's ``vbn`` line
+     - 1018 e
+     - 1088 e
+     - kept, because the bias tree's 330 kohm line resistor gave 332 e at tt
+
+At ss_hot the largest terms are M1 (796 e, of which 480 e is 1/f noise), the CSA output
+sink (419 e), the PMOS source (384 e) and Rx (222 e). The PMOS source has no headroom for
+degeneration at ss_cold, where its gate sits at 0.33 V. The output sink is next in line.
+A longer, narrower sink needs more compliance than ``csa_out`` has at ss_hot.
+
+Slow start-up with leakage out of the input
+-------------------------------------------
+
+With 1 nA drawn out of ``in`` at ss_cold, ``csa_out`` was still 0.4 V high after 250 us.
+``csa_out`` goes to its upper rail while ``in`` charges, and the last 100 mV of ``in``
+come through Mf at its saturation current of a few nA. The first assist sensed
+``csa_out`` against ``vref`` with a plain NMOS and only woke up 0.75 V above ``vref``.
+The assist now senses with a copy of Mf at the common gate, which lets go about 60 mV
+above ``vref``, and a weak long NMOS then pulls the gate of the lift device to ``vss``.
+Two intermediate versions failed. One drove the lift device from a node that could not
+fall below ``vref``, which leaves a pfet_01v8 off at ss_cold. A 16 um long, 0.42 um wide
+pfet also failed, because the kit has no valid bin for it, so two 8 um devices sit in
+series. Start-up now settles within 145 us.

@@ -1,0 +1,93 @@
+# SCARF
+
+SCARF is one readout channel for an industrial gas proportional counter, on SKY130 at 1.8 V.
+A charge-sensitive amplifier (CSA) integrates the detector charge on a 1 pF MIM feedback
+capacitor. A MOS feedback resistor (Mf) discharges it, and eight matched copies of Mf beside
+an 8 pF capacitor turn the CSA's exponential tail back into a clean charge impulse for the
+shaper (pole-zero cancellation). Mf and its copies share one gate, set by a replica that
+stands on a reference finger of the input device, so the cancellation holds over process,
+supply and temperature. A second-order shaper with T-network feedback gives the analog output
+(8 mV/fC, 80 ns peaking), and a continuous-time discriminator on that output gives the
+self-trigger. The aim is 1000 e rms ENC with 20 pF of detector capacitance.
+
+```
+            inj ─┤Ctest
+  detector ─ in ─┬─[ CSA ]── csa_out ─┬─ Mpz (8) ─────────┬─[ shaper ]─┬─ out (2 pF)
+  20 pF, 1 nA    └─ Mf ∥ Cf ──────────┘└─ Cpz ── Rx ──────┘   T-network └─[ disc ]─ trig
+                     ▲ common gate  ◄── replica ◄── vref (one finger of M1)          ▲ vth
+  iref ─[ bias tree, R-C filtered per branch ]── every block
+```
+
+Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po. The whole channel is simulated on transistors. Nothing is drawn yet.
+
+## Results
+
+Figures come from the schematic (no layout is extracted yet) in one run of
+`signoff run signoff/scarf.toml` on this version (run A), read from
+`build/signoff/scarf/spec/values.csv`. ENC at tt comes from `signoff sim signoff/scarf.toml
+noise --corner tt` on the same sources (run B). Corners are tt (1.8 V, 27 C), ss_hot
+(1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+
+| Row | Limit | At tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | 1018 e (run B) | 1088 e at ss_hot | schematic core | open |
+| Peaking time at 10 fC | 60 to 100 ns | 78.4 ns | 60.3 ns at ff_cold, 98.8 ns at ss_hot | schematic | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 8.18 mV/fC | 7.61 at ss_hot, 8.60 at ff_cold | schematic | met |
+| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.16 % at ss_cold | schematic | met |
+| Undershoot after 100 fC | at most 1 % of peak | 0.28 % | 0.56 % at ss_hot | schematic core | met on the schematic, open for the extracted core |
+| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.60 fC | tt only | schematic with mismatch | met |
+| Power at 1.8 V | at most 6 mW at tt | 3.83 mW | tt only | schematic | met |
+| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 98 and 120 degrees | 92 degrees at ss_cold, 0 pF | schematic | met |
+| Shaper loop phase margin | at least 50 degrees | 73.4 degrees | 72.6 degrees at ss_cold | schematic | met |
+| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 137 us (tt process) | 153 us with ss devices | schematic | met |
+| Bad hits in `chain`, tt | 0 | 0 | tt only | schematic | met |
+| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | schematic | met |
+| Model against transistors, 10 fC peak | at most 3 % | not built | | model | open |
+| Core loop phase margin, extracted core | at least 50 degrees | not drawn | | extracted core | open |
+| ENC stretch | at most 700 e rms | 1018 e (run B) | 1088 e at ss_hot | schematic core | missed (stretch) |
+| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 45.8 ns | 62.8 ns at ss_hot | schematic | missed (stretch) |
+
+Rows marked open stand in `signoff/pending` with their reason. The time walk and the 700 e
+ENC are stretch rows, which are printed and gate nothing.
+
+## Running it
+
+You need the `signoff` command, ngspice, Python 3 and GNU make. `signoff` is the project's
+sign-off tool: it runs the benches at every corner and judges each figure against the
+specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the `chain` bench at tt and prints its figures |
+| `make test` | runs `signoff run` on each configuration in `signoff/`, then the measurement script tests, and ends on an `N passed, N failed` line |
+
+`.ci/run` installs what is missing and calls `make test`.
+
+## Ports of `scarf_channel`
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply |
+| `in` | input | about 0.6 V DC | detector, positive charge |
+| `inj` | input | step of Q / 100 fF | test charge through Ctest |
+| `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
+| `vth` | input | baseline plus threshold | discriminator threshold |
+| `out` | output | baseline 0.36 to 0.49 V, +0.8 V at 100 fC | shaper output into 2 pF |
+| `trig` | output | 0 or `vdd` | discriminator output |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a file: `scarf_csa`, `scarf_pz`, `scarf_shaper`, `scarf_disc`, `scarf_bias`, and the levels above them, `scarf_core` and `scarf_channel` |
+| `benches/` | plain ngspice decks, one a bench, with the shared channel and loop fixtures |
+| `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown) and the test run |
+| `tests/` | tests of the measurement scripts |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
+
+The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
+which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
+double-injection probe.
