@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""SCARF test run"""
+# SCARF test run
+
 import glob
 import os
 import subprocess
@@ -27,7 +28,8 @@ def run_signoff(config):
 
 def run_unit_tests():
     print("== measurement script tests", flush=True)
-    suite = unittest.defaultTestLoader.discover(os.path.join(ROOT, "tests"), top_level_dir=ROOT)
+    tests = os.path.join(ROOT, "tests")
+    suite = unittest.defaultTestLoader.discover(tests, top_level_dir=tests)
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     failed = len(result.failures) + len(result.errors)
     return result.testsRun - failed, failed

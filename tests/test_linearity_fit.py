@@ -1,12 +1,11 @@
 # Charge gain and linearity fit tests
 
-import os
 import re
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+import script_runner
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "linearity_fit.py"
 
@@ -21,9 +20,7 @@ def progress(text):
 
 
 def run_script(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, timeout=60)
+    return script_runner.run_script(SCRIPT, *arguments)
 
 
 def peaks(gain_mv, intercept_mv, residuals_mv=(0.0,) * len(CHARGES)):

@@ -1,13 +1,12 @@
 # Start-up settling time tests
 
 import math
-import os
 import re
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+import script_runner
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "settle.py"
 
@@ -25,11 +24,7 @@ def progress(text):
 
 
 def run_script(*arguments, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, timeout=60)
+    return script_runner.run_script(SCRIPT, *arguments, signoff_dir=signoff_dir)
 
 
 def times():
