@@ -111,7 +111,8 @@ Second review
      - serious
      - The input pair runs in common gate. Its sources take ``out`` and ``vth``, and both
        gates share a replica bias that stands on ``vth``.
-     - ``chain`` and ``walk`` at ss_cold (rows ``function``, ``time_walk``)
+     - ``chain`` at every corner (row ``function``) and the row ``small_hit_trigger``
+       on ``walk``
    * - 14
      - ``noise`` and ``undershoot`` run on the schematic core, so extra capacitance at
        ``in`` or across Cf and Cpz in the layout is never seen.
@@ -123,9 +124,9 @@ Second review
      - With Rx in the Cpz branch alone, Mf's charge reaches the shaper without the tau1
        pole. At ff_cold and 100 fC this was estimated at 6 % of full scale.
      - none found
-     - No change. The ``linearity`` run at ff_cold gives 0.40 % nonlinearity. The
-       100 fC point lies 1.2 % above the 1 fC gain, which is the predicted effect at a
-       fifth of the estimated size.
+     - No change. The ``linearity`` run at ff_cold gives 0.12 % nonlinearity. The
+       100 fC point lies 0.3 % above the 1 fC gain, which is the predicted effect at a
+       twentieth of the estimated size.
      - row ``nonlinearity`` at ff_cold
 
 Found in design
