@@ -3,7 +3,7 @@
 .include $ROOT/cells/scarf_channel.spice
 .include $ROOT/benches/channel_fixture.inc
 
-* hits 5 us apart on in, then 20 fC through the test capacitor (0.2 V on 100 fF)
+* hits 5 us apart on in, then about 20 fC through the test capacitor (0.2 V on 100 fF)
 .param vth_level=1.2
 idet_2 0 in pulse(0 {2f/4n} 2u 2n 2n 2n 1)
 idet_10 0 in pulse(0 {10f/4n} 7u 2n 2n 2n 1)
@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(out) v(trig) v(vdd)
+save v(out) v(trig) v(vdd) i(vinj)
 
 * baseline with the threshold out of the way
 tran 1n 1.5u
@@ -31,6 +31,11 @@ alterparam vth_level = $&threshold
 reset
 tran 0.5n 27u 0 2n
 
+* charge the test step delivered, which follows the MIM corner of Ctest
+meas tran source_charge integ i(vinj) from=21.99u to=22.2u
+let inj_charge_fc = -source_charge*1e15
+echo "inj_charge_fc = $&inj_charge_fc"
+
 * hit list for the bad-hit count
 echo "vdd $supply_text" > chain_hits.txt
 echo "baseline $baseline_text" >> chain_hits.txt
@@ -39,7 +44,7 @@ echo "hit 1 2.004e-06 2 in" >> chain_hits.txt
 echo "hit 2 7.004e-06 10 in" >> chain_hits.txt
 echo "hit 3 12.004e-06 50 in" >> chain_hits.txt
 echo "hit 4 17.004e-06 100 in" >> chain_hits.txt
-echo "hit 5 22.001e-06 20 inj" >> chain_hits.txt
+echo "hit 5 22.001e-06 $&inj_charge_fc inj" >> chain_hits.txt
 wrdata chain_wave.txt v(out) v(trig)
 .endc
 .end

@@ -62,10 +62,11 @@ xcf4 fb in sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xct inj in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * load capacitor
-* nfet inversion capacitor that follows the gate oxide, not the MIM or poly corner
-xcl csa_out vload csa_out vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 27 pF nfet inversion capacitor, which follows the gate oxide and not the MIM or poly corner;
+* with Cf on MIM it holds the CSA pole near 8 ns, so peaking moves less than Rs Cs over corners
+xcl csa_out vload csa_out vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * load gate supply filter
-xrl vdd vload vss sky130_fd_pr__res_high_po_1p41 l=20
-xcld vload vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* about 190 ohm against the 27 pF puts the corner near 30 MHz, above the shaping band
+xrl vdd vload vss sky130_fd_pr__res_high_po_5p73 l=1
 .ends scarf_csa

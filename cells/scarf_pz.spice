@@ -52,8 +52,8 @@ xcpz31 csa_out cpz sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcpz32 csa_out cpz sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * zero resistor
-* 3.6 kohm, with the CSA output resistance, makes tau1 half the shaping time
-xrx cpz sum vss sky130_fd_pr__res_high_po_1p41 l=14
+* 2.6 kohm, with the CSA output resistance, sets tau1 near half the shaping time
+xrx cpz sum vss sky130_fd_pr__res_high_po_1p41 l=10
 
 * reference diode
 * one finger of M1 at M1's 2 uA, so vref lands on the CSA input level and model bin

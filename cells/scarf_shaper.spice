@@ -34,13 +34,13 @@ xrz comp stage1 vss sky130_fd_pr__res_high_po_1p41 l=1
 
 * t-network
 * fb is tied to out one level up, and only the loop-gain probe opens it
-* Rs = 86 kohm and Cs = 0.52 pF, sized on the whole chain for 79 ns and 8 mV/fC at tt
-xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=86
-xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=86
-xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Rs = 65 kohm and Cs = 0.28 pF, sized on the whole chain for 78 ns and 8 mV/fC at tt
+xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=65
+xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=65
+xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 * baseline resistor
 * 5 Rs to vdd pulls the baseline about 0.2 V under sum, for headroom at ss_cold
-xrb vdd tee vss sky130_fd_pr__res_high_po_0p35 l=430
+xrb vdd tee vss sky130_fd_pr__res_high_po_0p35 l=325
 .ends scarf_shaper

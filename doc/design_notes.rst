@@ -47,7 +47,8 @@ Shaper phase margin of 47 degrees
 
 With 1 pF of Miller capacitance the shaper loop crossed over at 92 MHz with 47 degrees,
 and the pulse depended on the output stage current. The output stage now runs at
-300 uA and the Miller capacitor is 1.5 pF, which gives 74 degrees at tt. The loop gain
+300 uA and the Miller capacitor is 1.5 pF, which gave 74 degrees at tt. After the load
+capacitor change below, the margin is 107 to 115 degrees over the corners. The loop gain
 comes from ``shaper_loop`` by double injection at the output.
 
 Shaper output polarity
@@ -97,11 +98,39 @@ each from the ``noise`` bench on the schematic core.
      - 1018 e
      - 1088 e
      - kept, because the bias tree's 330 kohm line resistor gave 332 e at tt
+   * - 27 pF load capacitor, with Rs, Cs and Rx sized again
+     - 1060 e
+     - 1131 e
+     - kept for the peaking margin, although the smaller Rx and Rs add about 40 e
 
-At ss_hot the largest terms are M1 (796 e, of which 480 e is 1/f noise), the CSA output
-sink (419 e), the PMOS source (384 e) and Rx (222 e). The PMOS source has no headroom for
+At ss_hot the largest terms are M1 (797 e, of which 472 e is 1/f noise), the CSA output
+sink (421 e), the PMOS source (387 e) and Rx (317 e). The PMOS source has no headroom for
 degeneration at ss_cold, where its gate sits at 0.33 V. The output sink is next in line.
 A longer, narrower sink needs more compliance than ``csa_out`` has at ss_hot.
+
+Peaking margin at the corners
+-----------------------------
+
+The first channel met the peaking row with 0.3 ns to spare at ff_cold (60.3 ns) and
+1.2 ns at ss_hot (98.8 ns). Its load capacitor on ``csa_out`` was 3.4 pF in series with a
+3.2 pF MIM decoupler, so the CSA pole was about 2 ns and the peaking followed Rs Cs and
+Rx Cpz, which move by +31 % and -26 % over the corners. The load is now a 27 pF nfet
+inversion capacitor. Its gate is fed from ``vdd`` through about 190 ohm, so the gate
+filter corner sits near 30 MHz, above the shaping band, where a series decoupler of
+useful size would have halved the load. Rs, Cs and Rx were sized again for the longer
+CSA pole. Peaking now spans 62 to 95 ns over the four corners, and the gain spans 8.06
+to 8.69 mV/fC instead of 7.6 to 8.6 mV/fC. The shaping now comes from three comparable
+time constants: the CSA pole (about 30 ns), tau1 (about 20 ns) and Rs Cs (18 ns).
+
+With the gain no longer following the MIM corner, the 20 fC hit through ``inj`` read 27 %
+high at ss_cold, because Ctest is a MIM capacitor too and the step delivered 23 fC. The
+``chain`` bench now integrates the current of the ``inj`` source and judges that hit
+against the charge actually delivered.
+
+Supply rejection is poor in both versions. An ac source on ``vdd`` reaches ``out`` with
++18 dB at 2.5 MHz in the first one and about +23 dB with a 27 pF load tied straight to
+``vdd``. The specification has no supply rejection row, and the paths are not yet
+traced. The baseline resistor to ``vdd`` alone gives the -13 dB seen at 10 kHz.
 
 Slow start-up with leakage out of the input
 -------------------------------------------

@@ -124,9 +124,9 @@ Second review
      - With Rx in the Cpz branch alone, Mf's charge reaches the shaper without the tau1
        pole. At ff_cold and 100 fC this was estimated at 6 % of full scale.
      - none found
-     - No change. The ``linearity`` run at ff_cold gives 0.12 % nonlinearity. The
-       100 fC point lies 0.3 % above the 1 fC gain, which is the predicted effect at a
-       twentieth of the estimated size.
+     - No change. The ``linearity`` run at ff_cold gives 0.01 % nonlinearity, and the
+       100 fC point lies within 0.3 % of the 1 fC gain. An earlier version with a
+       slower CSA showed the predicted effect at a fifth of the estimated size (0.40 %).
      - row ``nonlinearity`` at ff_cold
 
 Found in design

@@ -26,27 +26,29 @@ res_high_po. The whole channel is simulated on transistors. Nothing is drawn yet
 Figures come from the schematic (no layout is extracted yet) in one run of
 `signoff run signoff/scarf.toml` on this version (run A), read from
 `build/signoff/scarf/spec/values.csv`. ENC at tt comes from `signoff sim signoff/scarf.toml
-noise --corner tt` on the same sources (run B). Corners are tt (1.8 V, 27 C), ss_hot
+noise --corner tt` on the same sources (run B). The hit through `inj` in `chain` is judged
+against the charge that the step actually delivered, because Ctest follows the MIM corner. Corners are tt (1.8 V, 27 C), ss_hot
 (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
 
 | Row | Limit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | 1018 e (run B) | 1088 e at ss_hot | schematic core | open |
-| Peaking time at 10 fC | 60 to 100 ns | 78.4 ns | 60.3 ns at ff_cold, 98.8 ns at ss_hot | schematic | met |
-| Charge gain | 6.8 to 9.2 mV/fC | 8.18 mV/fC | 7.61 at ss_hot, 8.60 at ff_cold | schematic | met |
-| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.16 % at ss_cold | schematic | met |
-| Undershoot after 100 fC | at most 1 % of peak | 0.28 % | 0.56 % at ss_hot | schematic core | met on the schematic, open for the extracted core |
-| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.60 fC | tt only | schematic with mismatch | met |
+| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | 1060 e (run B) | 1131 e at ss_hot | schematic core | open |
+| Peaking time at 10 fC | 60 to 100 ns | 78.5 ns | 62.2 ns at ff_cold, 95.4 ns at ss_hot | schematic | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 8.17 mV/fC | 8.06 at ss_hot, 8.69 at ss_cold | schematic | met |
+| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.03 % | 0.06 % at ss_hot | schematic | met |
+| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.19 % at ss_hot | schematic core | met on the schematic, open for the extracted core |
+| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.48 fC | tt only | schematic with mismatch | met |
 | Power at 1.8 V | at most 6 mW at tt | 3.83 mW | tt only | schematic | met |
-| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 98 and 120 degrees | 92 degrees at ss_cold, 0 pF | schematic | met |
-| Shaper loop phase margin | at least 50 degrees | 73.4 degrees | 72.6 degrees at ss_cold | schematic | met |
-| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 137 us (tt process) | 153 us with ss devices | schematic | met |
+| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 108 and 104 degrees | 104 degrees at tt, 20 pF | schematic | met |
+| Shaper loop phase margin | at least 50 degrees | 114 degrees | 107 degrees at ss_cold | schematic | met |
+| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 137 us (tt devices) | 153 us with ss devices | schematic | met |
 | Bad hits in `chain`, tt | 0 | 0 | tt only | schematic | met |
 | Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | schematic | met |
+| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 64 ns | 79 ns at ss_hot | schematic | met |
 | Model against transistors, 10 fC peak | at most 3 % | not built | | model | open |
 | Core loop phase margin, extracted core | at least 50 degrees | not drawn | | extracted core | open |
-| ENC stretch | at most 700 e rms | 1018 e (run B) | 1088 e at ss_hot | schematic core | missed (stretch) |
-| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 45.8 ns | 62.8 ns at ss_hot | schematic | missed (stretch) |
+| ENC stretch | at most 700 e rms | 1060 e (run B) | 1131 e at ss_hot | schematic core | missed (stretch) |
+| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 50.9 ns | 63.2 ns at ss_hot | schematic | missed (stretch) |
 
 Rows marked open stand in `signoff/pending` with their reason. The time walk and the 700 e
 ENC are stretch rows, which are printed and gate nothing.
