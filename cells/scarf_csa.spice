@@ -62,8 +62,8 @@ xcf4 fb in sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xct inj in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * load capacitor
-* 27 pF nfet inversion capacitor, which follows the gate oxide and not the MIM or poly corner;
-* with Cf on MIM it holds the CSA pole near 8 ns, so peaking moves less than Rs Cs over corners
+* 27 pF nfet inversion capacitor, which follows the gate oxide and not the MIM or poly corner.
+* With Cf on MIM it holds the CSA pole near 30 ns, so peaking moves less than Rs Cs over corners.
 xcl csa_out vload csa_out vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * load gate supply filter
