@@ -2,8 +2,9 @@ SCARF design notes
 ==================
 
 Each design failure met while building the channel is kept here with its cause and fix.
-The figures come from schematic runs at the named corner (``signoff sim`` of the named
-bench, or a plain ngspice run where that is said).
+The figures come from the schematic, in runs of the named bench at the named corner
+(``signoff sim``), made on the design as it stood at that step. The current figures are
+those of run A in the README.
 
 Folded cascode left its source in triode
 ----------------------------------------

@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn. The reviewers
 concrete cases through it at the worst corner and reported only faults that they could
 show. The plan was fixed before design started, and a second review of the fixed plan
 followed. This table keeps each finding with the fix and the run that covers it. Corner
-names are those of the sign-off configuration (ss_cold is ss, -40 C, 1.62 V).
+names are those of the sign-off configuration (ss_cold is ss, -40 C, 1.62 V). Figures
+quoted here come from the schematic, in run A of the README unless another run is named.
 
 First review
 ------------
