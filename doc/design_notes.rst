@@ -129,8 +129,8 @@ high at ss_cold, because Ctest is a MIM capacitor too and the step delivered 23 
 against the charge actually delivered.
 
 Supply rejection is poor in both versions. An ac source on ``vdd`` reaches ``out`` with
-+18 dB at 2.5 MHz in the first one and about +23 dB with a 27 pF load tied straight to
-``vdd``. The specification has no supply rejection row, and the paths are not yet
++18 dB at 2.5 MHz in the first one and +22 dB at 4 MHz in the present one (plain ngspice
+ac runs of the tt ``pulse`` deck). The specification has no supply rejection row, and the paths are not yet
 traced. The baseline resistor to ``vdd`` alone gives the -13 dB seen at 10 kHz.
 
 Slow start-up with leakage out of the input
