@@ -52,7 +52,7 @@ xcpz31 csa_out cpz sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcpz32 csa_out cpz sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * zero resistor
-* 2.6 kohm, with the CSA output resistance, sets tau1 near half the shaping time
+* 2.6 kohm into 7.7 pF, tau1 near 20 ns, sized with Rs and Cs on the whole chain
 xrx cpz sum vss sky130_fd_pr__res_high_po_1p41 l=10
 
 * reference diode
