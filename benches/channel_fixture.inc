@@ -2,7 +2,11 @@
 
 * supply and reference, ramped from zero when supply_start is 0
 .param supply_start=1 leak=1n
-vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd})
+vdd supply 0 pwl(0 {vdd*supply_start} 10u {vdd})
+
+* supply step, up at step_at and down step_width later, 10 ns edges
+.param step=0 step_at=1 step_width=10u
+vstep vdd supply pwl(0 0 {step_at} 0 {step_at+10n} {step} {step_at+step_width} {step} {step_at+step_width+10n} 0)
 iref vdd iref pwl(0 {10u*supply_start} 10u 10u)
 
 * test injection, 50 ohm source

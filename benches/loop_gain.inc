@@ -29,4 +29,9 @@ meas ac crossover_deg find loop_deg when loop_db=0 fall=1
 meas ac dc_gain_db find loop_db at=1k
 let phase_margin_deg = 180 + crossover_deg
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* loop gain magnitude in the signal band
+let loop_mag = mag(loop_gain)
+meas ac loop_gain_2mhz find loop_mag at=2meg
+echo "loop_gain_2mhz = $&loop_gain_2mhz"
 .endc
