@@ -1,0 +1,778 @@
+# SCARF core layout
+
+# Device table. Each row is one device of cells/scarf_csa.spice or cells/scarf_pz.spice:
+# placement row, name, kit device, finger width and length (um), fingers, stacked rows,
+# separate copies, then its nets (MOSFET: source gate drain; resistor and capacitor: the
+# two ends, top plate first). A resistor's fingers are series segments of equal length l/n.
+set devices {
+    input    M1    nfet  5    0.5   120 5  1  {vss in xcsa.fold}
+    input    Mv    nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
+
+    feedback Mf    nfet  2    10    1   1  1  {fb vgate in}
+    feedback Mpz   nfet  2    10    1   1  8  {csa_out vgate sum}
+    feedback Mrep  nfet  2    10    10  4  1  {xpz.vref vgate vgate}
+    feedback Mad   nfet  5    10    4   1  1  {csa_out vgate calm}
+    feedback Max   nfet  0.42 10    1   1  1  {vss calm lift}
+
+    sink     Mn4   nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
+    sink     Mn3   nfet  10   1     20  1  1  {vss vbn_csa sink}
+    sink     Mb1c  nfet  5    0.5   3   1  1  {bias1s vbnc_csa bias1}
+    sink     Mb1s  nfet  5    1     3   1  1  {vss vbn_csa bias1s}
+    sink     Mb2c  nfet  5    0.5   3   1  1  {bias2s vbnc_csa bias2}
+    sink     Mb2s  nfet  5    1     3   1  1  {vss vbn_csa bias2s}
+    sink     Mpdc  nfet  5    0.5   2   1  1  {pbiass vbnc_pz pbias}
+    sink     Mpds  nfet  5    1     2   1  1  {vss vbn_pz pbiass}
+    sink     Cvbn  nfet  20   20    5   1  1  {vss vbn_csa vss}
+
+    nwell    Mp1   pfet  5    0.5   94  1  1  {vdd xcsa.vbp1 xcsa.fold}
+    nwell    Mb1   pfet  5    0.5   1   1  1  {vdd bias1 bias1f}
+    nwell    Mp2   pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
+    nwell    Mb1k  pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
+    nwell    Mb2   pfet  0.42 0.15  1   1  1  {vdd bias2 bias2}
+    nwell    Mpd   pfet  5    1     4   1  1  {vdd pbias pbias}
+    nwell    Mpv   pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
+    nwell    Mpr   pfet  1    5     1   1  1  {vdd pbias vgate}
+    nwell    Mac1  pfet  0.42 8     1   1  1  {pullup pbias calm}
+    nwell    Mac2  pfet  0.42 8     1   1  1  {vdd pbias pullup}
+    nwell    Map   pfet  2    1     1   1  1  {vdd pbias lift}
+    nwell    Mas   pfet  1    1     1   1  1  {vdd lift vgate}
+
+    passives Cl    nfet  20   20    4   2  1  {csa_out vload csa_out}
+    passives Cb1   pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
+    passives Cb2   pfet  20   20    3   1  1  {vdd vbp2 vdd}
+    passives Rb1   0p35  0.35 1000  20  1  1  {bias1 xcsa.vbp1}
+    passives Rb2   0p35  0.35 1000  20  1  1  {bias2 vbp2}
+    passives Rl    5p73  5.73 1     1   1  1  {vdd vload}
+    passives Rx    1p41  1.41 10    1   1  1  {cpz sum}
+
+    capacitor Cf   mim   11   11    1   1  4  {fb in}
+    capacitor Cpz  mim   11   11    1   1  32 {csa_out cpz}
+    capacitor Ct   mim   7    7     1   1  1  {inj in}
+}
+
+# Ports in the order of cells/scarf_core.spice, and inner nets that benches read
+set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
+set probes {xpz.vref xcsa.fold xcsa.vbp1}
+
+# Rows from the bottom up, and the units of the capacitor array around its centre
+set row_order {passives nwell sink feedback input capacitor}
+set array_columns 6
+set array_rows 6
+
+# Spacing in um
+set device_gap 2.6
+set row_gap 2.0
+set track_pitch 0.9
+set spine_pitch 1.5
+set unit_gap 2.0
+
+random seed 1
+drc off
+snap internal
+load scarf_core -silent
+select top cell
+erase *
+
+# Paint helpers
+
+# Magic's internal unit is 5 nm
+proc unit {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc on_grid {value} {
+    return [expr {[unit $value] / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set y [on_grid $y]
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set x [on_grid $x]
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Vias centred on a point, with the metal on both sides
+proc via1 {x y {direction v}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    if {$direction eq "v"} {set dx 0.13; set dy 0.18} else {set dx 0.18; set dy 0.13}
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via4 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal4 [expr {$x - 0.78}] [expr {$y - 0.78}] [expr {$x + 0.78}] [expr {$y + 0.78}]
+    rect metal5 [expr {$x - 0.81}] [expr {$y - 0.81}] [expr {$x + 0.81}] [expr {$y + 0.81}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# Metal 1 up to metal 3, where a riser starts
+proc stack {x y {direction h}} {
+    via1 $x $y $direction
+    via2 $x $y
+}
+
+# Pins collect where each row's nets leave for the channel above it
+set pins {}
+
+proc pin {row net x y} {
+    global pins
+    lappend pins [list $row $net [on_grid $x] [on_grid $y]]
+}
+
+# Place a kit device from its generator with the lower left of its outline at (x, y).
+# Returns its origin and its outline. Every generator used here draws about its origin.
+proc place {kind name x y params} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set x2 [expr {$x + ($x2 - $x1) / 200.0}]
+    set y2 [expr {$y + ($y2 - $y1) / 200.0}]
+    move to [on_grid $x]um [on_grid $y]um
+    select clear
+    return [list [list [expr {($x + $x2) / 2.0}] [expr {($y + $y2) / 2.0}]] [list $x $y $x2 $y2]]
+}
+
+# Finger geometry of the kit's MOSFET generator, about the device origin
+proc finger_pitch {l nf} {
+    set half [expr {$l / 2.0}]
+    if {$nf > 1 && $half < 0.0925} {set half 0.0925}
+    return [expr {2 * $half + 0.29}]
+}
+
+proc gate_offset {model w} {
+    if {$model eq "pfet"} {set reach 0.32} else {set reach 0.275}
+    return [expr {$w / 2.0 + $reach}]
+}
+
+proc row_pitch {model w} {
+    return [expr {2 * [gate_offset $model $w] + 0.33 + 0.21}]
+}
+
+proc mos_params {model w l nf m guard} {
+    set params [list w $w l $l nf $nf m $m guard $guard topc 1 botc 1 full_metal 1 \
+        viasrc 100 viadrn 100 viagate 100 viagr 100 viagl 0 viagt 0 viagb 0]
+    return $params
+}
+
+# Straps, gate bars and pins of a placed MOSFET (drain strap to the left, source strap
+# to the right). Narrow single fingers take their straps at mid height and lift the gate
+# on metal 1 above the outline.
+proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
+    global device_gap
+    lassign $nets source gate drain
+    lassign $origin ox oy
+    lassign $outline x1 y1 x2 y2
+    set pitch [finger_pitch $l $nf]
+    set gy [gate_offset $model $w]
+    set dy [row_pitch $model $w]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set narrow [expr {$w < 1.5}]
+    if {$narrow && ($nf > 1 || $m > 1)} {error "$nets: narrow devices must be single fingers"}
+    set xd [expr {$x1 - 0.75}]
+    set xs [expr {$x2 + 0.75}]
+    set xg $ox
+    if {$nf % 2 == 0} {set xg [expr {$ox + $pitch / 2.0}]}
+
+    for {set r 0} {$r < $m} {incr r} {
+        set yc [expr {$oy + ($r - ($m - 1) / 2.0) * $dy}]
+        if {$narrow} {
+            set yd $yc
+            set ys $yc
+        } else {
+            set yd [expr {$yc + $w / 4.0}]
+            set ys [expr {$yc - $w / 4.0}]
+        }
+
+        # drain and source straps
+        set last_drain $ox
+        set first_source $x2
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+            if {$k % 2 == 0} {
+                via1 $x $yd
+                set last_drain $x
+            } else {
+                via1 $x $ys
+                if {$x < $first_source} {set first_source $x}
+            }
+        }
+        hwire metal2 $yd $xd $last_drain 0.3
+        via2 $xd $yd
+        if {$nf == 1} {set first_source [expr {$ox + $pitch / 2.0}]}
+        hwire metal2 $ys $first_source $xs 0.3
+        via2 $xs $ys
+        if {$guard && $source eq [expr {$model eq "pfet" ? "vdd" : "vss"}]} {
+            via1 [expr {$ox + $nf * $pitch / 2.0 + 0.57}] $ys
+        }
+
+        # gate bars over the contacted fingers, top and bottom
+        foreach side {1 -1} {
+            set xs1 {}
+            for {set j 0} {$j < $nf} {incr j} {
+                if {$alternate && (($j % 2 == 1) != ($side == 1))} continue
+                lappend xs1 [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch}]
+            }
+            set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+            set yb [expr {$yc + $side * $gy}]
+            hwire metal1 $yb [expr {[lindex $xs1 0] - $pad}] [expr {[lindex $xs1 end] + $pad}] 0.23
+            if {$side == 1 && !$narrow} {
+                hwire metal1 $yb [expr {min([lindex $xs1 0], $xg) - $pad}] [expr {max([lindex $xs1 end], $xg) + $pad}] 0.23
+                stack $xg $yb
+            }
+            if {$side == -1 && $alternate} {
+                hwire metal1 $yb [expr {min([lindex $xs1 0], $xg) - $pad}] [expr {max([lindex $xs1 end], $xg) + $pad}] 0.23
+                stack $xg $yb
+            }
+        }
+    }
+
+    set bottom [expr {$oy - ($m - 1) / 2.0 * $dy}]
+    if {$narrow} {
+        set top [expr {$y2 + 0.5}]
+        vwire metal1 $xg [expr {$bottom + $gy}] [expr {$top + 0.2}] 0.26
+        stack $xg $top v
+        pin $row $gate $xg $top
+    } elseif {$alternate} {
+        pin $row $gate $xg [expr {$bottom - $gy}]
+    } else {
+        pin $row $gate $xg [expr {$bottom + $gy}]
+    }
+    if {$narrow} {
+        pin $row $drain $xd $bottom
+        pin $row $source $xs $bottom
+    } else {
+        pin $row $drain $xd [expr {$bottom + $w / 4.0}]
+        pin $row $source $xs [expr {$bottom - $w / 4.0}]
+    }
+    return [expr {$xs + 0.75}]
+}
+
+# Tap ring on its centre line, tied to its supply through a pin at its top left corner
+proc tap_ring {row model x1 y1 x2 y2} {
+    if {$model eq "pfet"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        set net vdd
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+        set net vss
+    }
+    set params [dict merge $sky130::ruleset [sky130::sky130_fd_pr__${model}_01v8_defaults] $types \
+        {viagt 100 viagb 0 viagl 0 viagr 0}]
+    set cx [unit [expr {($x1 + $x2) / 2.0}]]
+    set cy [unit [expr {($y1 + $y2) / 2.0}]]
+    box values $cx $cy $cx $cy
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+    property FIXED_BBOX ""
+    stack [expr {$x1 + 0.3}] $y2
+    pin $row $net [expr {$x1 + 0.3}] $y2
+}
+
+# One MOSFET with its guard ring, lower left at (x, y). Returns the next free x.
+proc mos {row name model w l nf m nets x y {guard 1}} {
+    global device_gap
+    lassign [place ${model}_01v8 $name $x $y [mos_params $model $w $l $nf $m $guard]] origin outline
+    return [mos_wiring $row $model $w $l $nf $m $nets $origin $outline $guard]
+}
+
+# Fingers of one device in rows, split in two mirrored halves with a dummy at each end of
+# each half. The centre row holds a reference finger between the halves, flanked by dummies.
+# Every row is one device to the generator, and the whole array sits in one tap ring.
+proc finger_array {row model w l fingers rows nets reference x y} {
+    lassign $nets source gate drain
+    lassign $reference ref_source ref_gate ref_drain
+    set half [expr {$fingers / 2}]
+    if {$fingers % 2} {error "$nets: the fingers of a row must split in two halves"}
+    set nf [expr {$half + 2}]
+    set pitch [finger_pitch $l $nf]
+    set gy [gate_offset $model $w]
+    set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+
+    # strip nets from the outer end inwards, and the gates of the two dummies
+    set strips [list $source]
+    for {set i 0} {$i <= $half} {incr i} {
+        lappend strips [expr {$i % 2 ? $drain : $source}]
+    }
+    set inner [lindex $strips end]
+    lappend strips $inner
+
+    set ring_x1 [expr {$x + 0.9}]
+    set slot_pitch [finger_pitch $l 3]
+    set y_row [expr {$y + 1.4}]
+    set centre_row [expr {$rows / 2}]
+    set top 0
+    for {set r 0} {$r < $rows} {incr r} {
+        set params [mos_params $model $w $l $nf 1 0]
+        set cursor [expr {$ring_x1 + 1.4}]
+        lassign [place ${model}_01v8 ${row}_left$r $cursor $y_row $params] left_origin left_outline
+        set xd_left [expr {[lindex $left_outline 2] + 0.75}]
+        set edge [expr {[lindex $left_outline 2] - [lindex $left_outline 0] - $nf * $pitch}]
+        set slot_x [expr {$xd_left + 0.75}]
+        set slot_params [mos_params $model $w $l 3 1 0]
+        if {$r == $centre_row} {
+            lassign [place ${model}_01v8 ${row}_reference $slot_x $y_row $slot_params] slot_origin slot_outline
+        }
+        set slot_right [expr {$slot_x + 3 * $slot_pitch + $edge}]
+        set xd_right [expr {$slot_right + 0.75}]
+        lassign [place ${model}_01v8 ${row}_right$r [expr {$xd_right + 0.75}] $y_row $params] right_origin right_outline
+        set yc [lindex $left_origin 1]
+        set ys [expr {$yc + $w / 4.0}]
+        set yd [expr {$yc - $w / 4.0}]
+        set right_end [lindex $right_outline 2]
+        set ring_x2 [expr {$right_end + 1.4}]
+        set top [lindex $right_outline 3]
+
+        # straps: source across the whole row, drain on each half
+        hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {$ring_x2 + 0.9}] 0.3
+        foreach origin [list $left_origin $right_origin] side {left right} {
+            set ox [lindex $origin 0]
+            set drains {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [lindex $strips [expr {$side eq "left" ? $k : $nf - $k}]]
+                set xk [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+                if {$net eq $source} {via1 $xk $ys} else {via1 $xk $yd; lappend drains $xk}
+            }
+            if {$side eq "left"} {
+                hwire metal2 $yd [lindex $drains 0] $xd_left 0.3
+                via2 $xd_left $yd
+            } else {
+                hwire metal2 $yd $xd_right [lindex $drains end] 0.3
+                via2 $xd_right $yd
+            }
+
+            # gate bars over the active fingers, dummies to their neighbours
+            set first [expr {$ox + (1 - ($nf - 1) / 2.0) * $pitch}]
+            set last [expr {$ox + ($half - ($nf - 1) / 2.0) * $pitch}]
+            hwire metal1 [expr {$yc + $gy}] [expr {$first - $pad}] [expr {$last + $pad}] 0.23
+            hwire metal1 [expr {$yc - $gy}] [expr {$first - $pad}] [expr {$last + $pad}] 0.23
+            set xg [expr {$ox + (($half + 1) / 2 - ($nf - 1) / 2.0) * $pitch}]
+            stack $xg [expr {$yc + $gy}]
+            if {$r == 0} {pin $row $gate $xg [expr {$yc + $gy}]}
+            foreach j [list 0 [expr {$nf - 1}]] {
+                set xj [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch}]
+                set outer [expr {($j == 0) == ($side eq "left")}]
+                if {$outer || $inner eq $source} {
+                    via1 $xj [expr {$yc + $gy}] h
+                    vwire metal2 $xj $ys [expr {$yc + $gy}] 0.26
+                } else {
+                    via1 $xj [expr {$yc - $gy}] h
+                    vwire metal2 $xj [expr {$yc - $gy}] $yd 0.26
+                }
+            }
+        }
+
+        # reference finger: source strips, drain strips, and its dummies
+        if {$r == $centre_row} {
+            set ox [lindex $slot_origin 0]
+            set rp $slot_pitch
+            foreach k {0 1} {via1 [expr {$ox + ($k - 1.5) * $rp}] $ys}
+            foreach k {2 3} {via1 [expr {$ox + ($k - 1.5) * $rp}] $yd}
+            set x2 [expr {$ox + $rp}]
+            set x0 [expr {$ox - $rp}]
+            set start [expr {$ref_gate eq $ref_drain ? $ox - 0.13 : $ox + 0.5 * $rp - 0.13}]
+            hwire metal2 $yd $start [expr {$ox + 1.5 * $rp + 0.13}] 0.3
+            via2 $x2 $yd
+            pin $row $ref_drain $x2 $yd
+            via1 $x0 [expr {$yc + $gy}] h
+            vwire metal2 $x0 $ys [expr {$yc + $gy}] 0.26
+            via1 $x2 [expr {$yc - $gy}] h
+            vwire metal2 $x2 [expr {$yc - $gy}] $yd 0.26
+            if {$ref_gate eq $ref_drain} {
+                via1 $ox [expr {$yc - $gy}] h
+                vwire metal2 $ox [expr {$yc - $gy}] $yd 0.26
+            } else {
+                stack $ox [expr {$yc + $gy}]
+                pin $row $ref_gate $ox [expr {$yc + $gy}]
+            }
+        }
+
+        if {$r == 0} {
+            via2 [expr {$ring_x1 - 0.9}] $ys
+            via2 [expr {$ring_x2 + 0.9}] $ys
+            pin $row $source [expr {$ring_x1 - 0.9}] $ys
+            pin $row $source [expr {$ring_x2 + 0.9}] $ys
+            pin $row $drain $xd_left $yd
+            pin $row $drain $xd_right $yd
+        } else {
+            via2 [expr {$ring_x1 - 0.9}] $ys
+            via2 [expr {$ring_x2 + 0.9}] $ys
+            via2 $xd_left $yd
+            via2 $xd_right $yd
+        }
+        set y_row [expr {$top + 0.6}]
+    }
+    tap_ring $row $model $ring_x1 $y [expr {$ring_x2}] [expr {$top + 0.9}]
+    return [list [expr {$ring_x2 + 1.8}] [expr {$top + 1.2}]]
+}
+
+# Feedback resistor and its copies: equal devices in one row and one orientation, the
+# first copy of the table in the middle, a dummy at each end, and one poly strap over
+# all their gates
+proc matched_row {row entries x y} {
+    set order {}
+    foreach entry $entries {
+        lassign $entry name model w l nf m count nets
+        for {set c 0} {$c < $count} {incr c} {lappend order [list $name$c $nets]}
+    }
+    set middle [lindex $order 0]
+    set copies [lrange $order 1 end]
+    set half [expr {[llength $copies] / 2}]
+    set order [concat [lrange $copies 0 [expr {$half - 1}]] [list $middle] [lrange $copies $half end]]
+    set order [concat [list [list dummy_left {vss vss vss}]] $order [list [list dummy_right {vss vss vss}]]]
+
+    set ring_x1 [expr {$x + 0.9}]
+    set cursor [expr {$ring_x1 + 2.15}]
+    set gates {}
+    set top 0
+    foreach device $order {
+        lassign $device name nets
+        lassign [place ${model}_01v8 ${row}_$name $cursor [expr {$y + 1.4}] [mos_params $model $w $l $nf $m 0]] origin outline
+        set cursor [expr {[mos_wiring $row $model $w $l $nf $m $nets $origin $outline] + 1.05}]
+        if {![string match dummy* $name]} {lappend gates [lindex $origin 0]}
+        set yc [lindex $origin 1]
+        set top [lindex $outline 3]
+    }
+    set gy [gate_offset $model $w]
+    hwire poly [expr {$yc + $gy}] [expr {[lindex $gates 0] - $l / 2.0}] [expr {[lindex $gates end] + $l / 2.0}] 0.33
+    set ring_x2 [expr {$cursor - 1.05 + 0.65}]
+    tap_ring $row $model $ring_x1 $y $ring_x2 [expr {$top + 0.9}]
+    return [list [expr {$ring_x2 + 1.8}] [expr {$top + 1.2}]]
+}
+
+# Resistor in series segments, lower left at (x, y). Returns the next free x.
+proc resistor {row name model w l segments nets x y} {
+    lassign $nets end_a end_b
+    set piece [expr {$l / $segments}]
+    lassign [place res_high_po_$model $name $x $y [list l $piece nx $segments snake 0 guard 1]] origin outline
+    lassign $origin ox oy
+    lassign $outline x1 y1 x2 y2
+    set pitch [expr {$w + 0.48}]
+    set head [expr {$piece / 2.0 + 1.0}]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set side [expr {$i % 2 ? -1 : 1}]
+        hwire metal1 [expr {$oy + $side * $head}] [expr {$ox + ($i - ($segments - 1) / 2.0) * $pitch}] \
+            [expr {$ox + ($i + 1 - ($segments - 1) / 2.0) * $pitch}] 0.5
+    }
+    set xa [expr {$ox - ($segments - 1) / 2.0 * $pitch}]
+    set xb [expr {$ox + ($segments - 1) / 2.0 * $pitch}]
+    set ya [expr {$oy - $head}]
+    set yb [expr {$oy + ($segments % 2 ? 1 : -1) * $head}]
+    via1 $xa $ya
+    hwire metal2 $ya [expr {$x1 - 0.75}] $xa 0.3
+    via2 [expr {$x1 - 0.75}] $ya
+    pin $row $end_a [expr {$x1 - 0.75}] $ya
+    via1 $xb $yb
+    hwire metal2 $yb $xb [expr {$x2 + 0.75}] 0.3
+    via2 [expr {$x2 + 0.75}] $yb
+    pin $row $end_b [expr {$x2 + 0.75}] $yb
+    return [expr {$x2 + 1.5}]
+}
+
+# Ordinary devices side by side, each in its own guard ring
+proc plain_row {row entries x y} {
+    set top $y
+    foreach entry $entries {
+        lassign $entry name model w l nf m count nets
+        for {set c 0} {$c < $count} {incr c} {
+            set cell ${row}_$name$c
+            if {$model in {nfet pfet}} {
+                set x [expr {[mos $row $cell $model $w $l $nf $m $nets [expr {$x + 1.05}] $y] }]
+            } else {
+                set x [resistor $row $cell $model $w $l $nf $nets [expr {$x + 1.05}] $y]
+            }
+            select cell $cell
+            set top [expr {max($top, [lindex [box values] 3] / 200.0)}]
+            select clear
+        }
+    }
+    return [list $x [expr {$top + 1.0}]]
+}
+
+# Capacitor array. Units nearest the centre are the first entry's (Cf), the next ones the
+# second's (Cpz), and a ring of dummy units surrounds them. Every unit's top plate takes one
+# via to one of two metal 5 lines over its row, and bottom plates of one net are bridged on
+# metal 3. The first entry's bottom plate leaves through the gap between its middle rows.
+set exits {}
+
+proc capacitor_array {row entries columns rows x y} {
+    global unit_gap exits
+    lassign [lindex $entries 0] inner_name - w l - - inner_count inner_nets
+    lassign [lindex $entries 1] outer_name - - - - - outer_count outer_nets
+    set px [expr {$w + 1.86 + $unit_gap}]
+    set py [expr {$l + 0.4 + $unit_gap}]
+    set grid_columns [expr {$columns + 2}]
+    set grid_rows [expr {$rows + 2}]
+
+    # assign units by distance from the centre
+    set places {}
+    for {set i 1} {$i <= $rows} {incr i} {
+        for {set j 1} {$j <= $columns} {incr j} {
+            set distance [expr {hypot($i - ($grid_rows - 1) / 2.0, $j - ($grid_columns - 1) / 2.0)}]
+            lappend places [list $distance $i $j]
+        }
+    }
+    set places [lsort -real -index 0 $places]
+    if {$inner_count + $outer_count > [llength $places]} {error "capacitor array too small"}
+    array set kind {}
+    for {set i 0} {$i < $grid_rows} {incr i} {
+        for {set j 0} {$j < $grid_columns} {incr j} {set kind($i,$j) dummy}
+    }
+    foreach place $places {
+        lassign $place - i j
+        if {$inner_count > 0} {
+            set kind($i,$j) inner
+            incr inner_count -1
+        } elseif {$outer_count > 0} {
+            set kind($i,$j) outer
+            incr outer_count -1
+        }
+    }
+
+    # place units
+    set rows_with_inner {}
+    for {set i 0} {$i < $grid_rows} {incr i} {
+        for {set j 0} {$j < $grid_columns} {incr j} {
+            set ox($j) [expr {$x + $j * $px + $w / 2.0 + 0.93}]
+            set oy($i) [expr {$y + $i * $py + $l / 2.0 + 0.2}]
+            place cap_mim_m3_1 ${row}_$i.$j [expr {$ox($j) - $w / 2.0 - 0.93}] [expr {$oy($i) - $l / 2.0 - 0.2}] [list w $w l $l]
+            if {$kind($i,$j) eq "dummy"} {
+                rect metal4 [expr {$ox($j) + $w / 2.0 - 1.0}] [expr {$oy($i) - 0.5}] [expr {$ox($j) + $w / 2.0 + 0.5}] [expr {$oy($i) + 0.5}]
+            }
+            if {$kind($i,$j) eq "inner" && $i ni $rows_with_inner} {lappend rows_with_inner $i}
+        }
+    }
+    set right [expr {$x + $grid_columns * $px - $unit_gap}]
+
+    # top plates: the upper line for the outer units, the lower line for the inner ones
+    set line [expr {($l - 0.39) / 2.0 - 0.81 - 0.3}]
+    for {set i 1} {$i <= $rows} {incr i} {
+        set lower [expr {$i in $rows_with_inner ? [lindex $inner_nets 0] : [lindex $outer_nets 0]}]
+        hwire metal5 [expr {$oy($i) + $line}] $x $right 1.6
+        hwire metal5 [expr {$oy($i) - $line}] $x $right 1.6
+        lappend exits [list [lindex $outer_nets 0] metal5 [expr {$oy($i) + $line}] $right]
+        lappend exits [list $lower metal5 [expr {$oy($i) - $line}] $right]
+        for {set j 1} {$j <= $columns} {incr j} {
+            if {$kind($i,$j) eq "inner"} {via4 [expr {$ox($j) - 0.73}] [expr {$oy($i) - $line}]}
+            if {$kind($i,$j) eq "outer"} {via4 [expr {$ox($j) - 0.73}] [expr {$oy($i) + $line}]}
+        }
+    }
+
+    # bottom plates, with the inner net's way out between its middle rows
+    set exit_row [lindex $rows_with_inner 0]
+    set inner_columns {}
+    for {set j 0} {$j < $grid_columns} {incr j} {
+        if {$kind($exit_row,$j) eq "inner"} {lappend inner_columns $j}
+    }
+    set last_inner [lindex $inner_columns end]
+    set half_x [expr {$w / 2.0 + 0.93}]
+    set half_y [expr {$l / 2.0 + 0.2}]
+    for {set i 0} {$i < $grid_rows} {incr i} {
+        for {set j 0} {$j < $grid_columns} {incr j} {
+            if {$kind($i,$j) eq "dummy"} continue
+            if {$j + 1 < $grid_columns && $kind($i,[expr {$j + 1}]) eq $kind($i,$j)} {
+                rect metal3 [expr {$ox($j) + $half_x - 0.1}] [expr {$oy($i) - 1.5}] [expr {$ox([expr {$j + 1}]) - $half_x + 0.1}] [expr {$oy($i) + 1.5}]
+            }
+            set crossing [expr {$i == $exit_row && $j > $last_inner}]
+            if {$i + 1 < $grid_rows && $kind([expr {$i + 1}],$j) eq $kind($i,$j) && !$crossing} {
+                rect metal3 [expr {$ox($j) - 1.5}] [expr {$oy($i) + $half_y - 0.1}] [expr {$ox($j) + 1.5}] [expr {$oy([expr {$i + 1}]) - $half_y + 0.1}]
+            }
+        }
+    }
+    set corridor [expr {$oy($exit_row) + $py / 2.0}]
+    hwire metal3 $corridor [expr {$ox($last_inner) - 1.5}] [expr {$right + 1.0}] 0.8
+    via3 [expr {$right + 0.8}] $corridor
+    lappend exits [list [lindex $inner_nets 1] metal4 $corridor [expr {$right + 0.8}]]
+
+    # outer net's way out through the right column, between the first two active rows
+    set outer_exit [expr {$oy(1) + $py / 2.0}]
+    hwire metal3 $outer_exit [expr {$ox($columns) - 1.5}] [expr {$right + 1.0}] 0.8
+    via3 [expr {$right + 0.8}] $outer_exit
+    lappend exits [list [lindex $outer_nets 1] metal4 $outer_exit [expr {$right + 0.8}]]
+    return [list [expr {$right + 2.0}] [expr {$y + $grid_rows * $py}]]
+}
+
+# A single capacitor beside the array, lower left at (x, y): top plate out on metal 5,
+# bottom plate out on metal 4
+proc capacitor {row name w l nets x y} {
+    global exits
+    lassign $nets top_net bottom_net
+    lassign [place cap_mim_m3_1 $name $x $y [list w $w l $l]] origin outline
+    lassign $origin ox oy
+    via4 [expr {$ox - 0.73}] $oy
+    hwire metal5 $oy [expr {$ox - 0.73}] [expr {$ox + $w / 2.0 + 2.0}] 1.6
+    lappend exits [list $top_net metal5 $oy [expr {$ox + $w / 2.0 + 2.0}]]
+    set yb [expr {$oy - $l / 2.0 + 0.4}]
+    hwire metal4 $yb [expr {$ox + $w / 2.0 + 0.43}] [expr {$ox + $w / 2.0 + 2.0}] 0.4
+    lappend exits [list $bottom_net metal4 $yb [expr {$ox + $w / 2.0 + 2.0}]]
+    return [lindex $outline 2]
+}
+
+# Channel above a row: one metal 4 track for each net of its pins
+proc channel_tracks {row base} {
+    global pins track_pitch tracks
+    set nets {}
+    foreach pin $pins {
+        if {[lindex $pin 0] eq $row && [lindex $pin 1] ni $nets} {lappend nets [lindex $pin 1]}
+    }
+    set k 0
+    foreach net [lsort $nets] {
+        set tracks($row,$net) [expr {$base + 0.45 + $k * $track_pitch}]
+        incr k
+    }
+    return [expr {$base + $k * $track_pitch + 0.45}]
+}
+
+# Rows from the bottom up
+set rows_drawn {}
+set y 0
+set right 0
+foreach row $row_order {
+    set entries {}
+    foreach {place_row name model w l nf m count nets} $devices {
+        if {$place_row eq $row} {lappend entries [list $name $model $w $l $nf $m $count $nets]}
+    }
+    puts "drawing row $row"
+    switch $row {
+        input {
+            lassign [lindex $entries 0] - model w l nf m - nets
+            lassign [finger_array $row $model $w $l $nf $m $nets [lindex [lindex $entries 1] 7] 0 $y] x_end top
+        }
+        nwell {
+            lassign [lindex $entries 0] - model w l nf m - nets
+            lassign [finger_array $row $model $w $l $nf $m $nets [lindex [lindex $entries 1] 7] 0 $y] x_end top
+            lassign [plain_row $row [lrange $entries 2 end] $x_end $y] x_end top_plain
+            rect nwell 0 [expr {$y - 0.4}] [expr {$x_end - 0.3}] [expr {max($top, $top_plain) - 0.2}]
+            set top [expr {max($top, $top_plain)}]
+        }
+        feedback {
+            lassign [matched_row $row [lrange $entries 0 1] 0 $y] x_end top
+            lassign [plain_row $row [lrange $entries 2 end] $x_end $y] x_end top_plain
+            set top [expr {max($top, $top_plain)}]
+        }
+        capacitor {
+            lassign [capacitor_array $row [lrange $entries 0 1] $array_columns $array_rows 0 [expr {$y + 2.0}]] x_end top
+            lassign [lindex $entries 2] name - w l - - - nets
+            set x_end [capacitor $row ${row}_$name $w $l $nets [expr {$x_end + 1.0}] [expr {$y + 2.0 + $unit_gap / 2.0}]]
+        }
+        default {
+            lassign [plain_row $row $entries 0 $y] x_end top
+        }
+    }
+    set right [expr {max($right, $x_end)}]
+    lappend rows_drawn $row
+    set y [expr {[channel_tracks $row [expr {$top + 0.8}]] + $row_gap}]
+}
+
+# Nets that leave their row run on metal 3 spines at the right
+set spine_nets {}
+foreach pin $pins {
+    set net [lindex $pin 1]
+    set seen($net,[lindex $pin 0]) 1
+}
+foreach key [array names seen] {
+    lassign [split $key ,] net row
+    lappend rows_of($net) $row
+}
+foreach exit $exits {lappend rows_of([lindex $exit 0]) capacitor}
+foreach net [lsort [array names rows_of]] {
+    if {[llength [lsort -unique $rows_of($net)]] > 1 || $net in $ports || $net in $probes} {
+        lappend spine_nets $net
+    }
+}
+set k 0
+foreach net $spine_nets {
+    set spine($net) [expr {$right + 2.0 + $k * $spine_pitch}]
+    set low($net) 1e9
+    set high($net) -1e9
+    incr k
+}
+
+# Risers from each pin to its track, tracks along the channel to the spine
+foreach row $rows_drawn {
+    foreach pin $pins {
+        lassign $pin pin_row net x y
+        if {$pin_row ne $row} continue
+        set track $tracks($row,$net)
+        vwire metal3 $x $y $track 0.4
+        via3 $x $track
+        lappend ends($row,$net) $x
+    }
+}
+foreach key [array names ends] {
+    lassign [split $key ,] row net
+    set track $tracks($key)
+    set xs [lsort -real $ends($key)]
+    set x2 [lindex $xs end]
+    if {[info exists spine($net)]} {
+        set x2 $spine($net)
+        via3 $x2 $track
+        set low($net) [expr {min($low($net), $track)}]
+        set high($net) [expr {max($high($net), $track)}]
+    }
+    hwire metal4 $track [expr {[lindex $xs 0] - 0.2}] [expr {$x2 + 0.2}] 0.4
+}
+foreach exit $exits {
+    lassign $exit net layer y x
+    set x2 $spine($net)
+    if {$layer eq "metal5"} {
+        hwire metal5 $y $x $x2 1.6
+        via4 $x2 $y
+    } else {
+        hwire metal4 $y $x $x2 0.4
+    }
+    via3 $x2 $y
+    set low($net) [expr {min($low($net), $y)}]
+    set high($net) [expr {max($high($net), $y)}]
+}
+foreach net $spine_nets {
+    vwire metal3 $spine($net) [expr {$low($net) - 1.0}] [expr {$high($net) + 0.3}] 0.6
+}
+
+# Labels: ports in the schematic's order, then the probed inner nets
+set index 1
+foreach net [concat $ports $probes] {
+    set x $spine($net)
+    set y [expr {$low($net) - 0.7}]
+    box values [unit $x] [unit $y] [unit $x] [unit $y]
+    label $net c metal3
+    if {$net in $ports} {
+        port make $index
+        incr index
+    }
+}
+
+select top cell
+puts "core outline [box size]"
+file mkdir build/layout
+gds write build/layout/scarf_core.gds
+quit -noprompt
