@@ -37,7 +37,7 @@ set devices {
     nwell    Map   pfet  2    1     1   1  1  {vdd pbias lift}
     nwell    Mas   pfet  1    1     1   1  1  {vdd lift vgate}
 
-    passives Cl    nfet  20   20    4   2  1  {csa_out vload csa_out}
+    passives Cl    nfet  20   20    4   1  2  {csa_out vload csa_out}
     passives Cb1   pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
     passives Cb2   pfet  20   20    3   1  1  {vdd vbp2 vdd}
     passives Rb1   0p35  0.35 1000  20  1  1  {bias1 xcsa.vbp1}
@@ -64,7 +64,7 @@ set device_gap 2.6
 set row_gap 2.0
 set track_pitch 0.9
 set spine_pitch 1.5
-set unit_gap 2.0
+set unit_gap 3.0
 
 random seed 1
 drc off
@@ -227,10 +227,10 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
                 if {$x < $first_source} {set first_source $x}
             }
         }
-        hwire metal2 $yd $xd $last_drain 0.3
+        hwire metal2 $yd $xd $last_drain 0.36
         via2 $xd $yd
         if {$nf == 1} {set first_source [expr {$ox + $pitch / 2.0}]}
-        hwire metal2 $ys $first_source $xs 0.3
+        hwire metal2 $ys $first_source $xs 0.36
         via2 $xs $ys
         if {$guard && $source eq [expr {$model eq "pfet" ? "vdd" : "vss"}]} {
             via1 [expr {$ox + $nf * $pitch / 2.0 + 0.57}] $ys
@@ -243,7 +243,7 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
                 if {$alternate && (($j % 2 == 1) != ($side == 1))} continue
                 lappend xs1 [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch}]
             }
-            set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+            set pad [expr {max($l - 0.16, 0.3) / 2.0 + 0.06}]
             set yb [expr {$yc + $side * $gy}]
             hwire metal1 $yb [expr {[lindex $xs1 0] - $pad}] [expr {[lindex $xs1 end] + $pad}] 0.23
             if {$side == 1 && !$narrow} {
@@ -307,7 +307,8 @@ proc mos {row name model w l nf m nets x y {guard 1}} {
 
 # Fingers of one device in rows, split in two mirrored halves with a dummy at each end of
 # each half. The centre row holds a reference finger between the halves, flanked by dummies.
-# Every row is one device to the generator, and the whole array sits in one tap ring.
+# Every row is one device to the generator in a tap ring of its own, so that no diffusion
+# lies far from a tap.
 proc finger_array {row model w l fingers rows nets reference x y} {
     lassign $nets source gate drain
     lassign $reference ref_source ref_gate ref_drain
@@ -328,7 +329,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
 
     set ring_x1 [expr {$x + 0.9}]
     set slot_pitch [finger_pitch $l 3]
-    set y_row [expr {$y + 1.4}]
+    set y_row [expr {$y + 0.7}]
     set centre_row [expr {$rows / 2}]
     set top 0
     for {set r 0} {$r < $rows} {incr r} {
@@ -353,7 +354,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
         set top [lindex $right_outline 3]
 
         # straps: source across the whole row, drain on each half
-        hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {$ring_x2 + 0.9}] 0.3
+        hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {$ring_x2 + 0.9}] 0.36
         foreach origin [list $left_origin $right_origin] side {left right} {
             set ox [lindex $origin 0]
             set drains {}
@@ -363,10 +364,10 @@ proc finger_array {row model w l fingers rows nets reference x y} {
                 if {$net eq $source} {via1 $xk $ys} else {via1 $xk $yd; lappend drains $xk}
             }
             if {$side eq "left"} {
-                hwire metal2 $yd [lindex $drains 0] $xd_left 0.3
+                hwire metal2 $yd [lindex $drains 0] $xd_left 0.36
                 via2 $xd_left $yd
             } else {
-                hwire metal2 $yd $xd_right [lindex $drains end] 0.3
+                hwire metal2 $yd $xd_right [lindex $drains end] 0.36
                 via2 $xd_right $yd
             }
 
@@ -400,7 +401,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
             set x2 [expr {$ox + $rp}]
             set x0 [expr {$ox - $rp}]
             set start [expr {$ref_gate eq $ref_drain ? $ox - 0.13 : $ox + 0.5 * $rp - 0.13}]
-            hwire metal2 $yd $start [expr {$ox + 1.5 * $rp + 0.13}] 0.3
+            hwire metal2 $yd $start [expr {$ox + 1.5 * $rp + 0.13}] 0.36
             via2 $x2 $yd
             pin $row $ref_drain $x2 $yd
             via1 $x0 [expr {$yc + $gy}] h
@@ -429,10 +430,10 @@ proc finger_array {row model w l fingers rows nets reference x y} {
             via2 $xd_left $yd
             via2 $xd_right $yd
         }
-        set y_row [expr {$top + 0.6}]
+        tap_ring $row $model $ring_x1 [expr {$y_row - 0.7}] $ring_x2 [expr {$top + 0.7}]
+        set y_row [expr {$top + 1.4}]
     }
-    tap_ring $row $model $ring_x1 $y [expr {$ring_x2}] [expr {$top + 0.9}]
-    return [list [expr {$ring_x2 + 1.8}] [expr {$top + 1.2}]]
+    return [list [expr {$ring_x2 + 1.8}] [expr {$top + 1.0}]]
 }
 
 # Feedback resistor and its copies: equal devices in one row and one orientation, the
@@ -609,13 +610,13 @@ proc capacitor_array {row entries columns rows x y} {
         }
     }
     set corridor [expr {$oy($exit_row) + $py / 2.0}]
-    hwire metal3 $corridor [expr {$ox($last_inner) - 1.5}] [expr {$right + 1.0}] 0.8
+    hwire metal3 $corridor [expr {$ox($last_inner) - 1.5}] [expr {$right + 1.0}] 0.6
     via3 [expr {$right + 0.8}] $corridor
     lappend exits [list [lindex $inner_nets 1] metal4 $corridor [expr {$right + 0.8}]]
 
     # outer net's way out through the right column, between the first two active rows
     set outer_exit [expr {$oy(1) + $py / 2.0}]
-    hwire metal3 $outer_exit [expr {$ox($columns) - 1.5}] [expr {$right + 1.0}] 0.8
+    hwire metal3 $outer_exit [expr {$ox($columns) - 1.5}] [expr {$right + 1.0}] 0.6
     via3 [expr {$right + 0.8}] $outer_exit
     lappend exits [list [lindex $outer_nets 1] metal4 $outer_exit [expr {$right + 0.8}]]
     return [list [expr {$right + 2.0}] [expr {$y + $grid_rows * $py}]]
