@@ -5,49 +5,49 @@
 # separate copies, then its nets (MOSFET: source gate drain; resistor and capacitor: the
 # two ends, top plate first). A resistor's fingers are series segments of equal length l/n.
 set devices {
-    input    M1    nfet  5    0.5   120 5  1  {vss in xcsa.fold}
-    input    Mv    nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
+    input     M1    nfet  5    0.5   120 5  1  {vss in xcsa.fold}
+    input     Mv    nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
 
-    feedback Mf    nfet  2    10    1   1  1  {fb vgate in}
-    feedback Mpz   nfet  2    10    1   1  8  {csa_out vgate sum}
-    feedback Mrep  nfet  2    10    10  4  1  {xpz.vref vgate vgate}
-    feedback Mad   nfet  5    10    4   1  1  {csa_out vgate calm}
-    feedback Max   nfet  0.42 10    1   1  1  {vss calm lift}
+    feedback  Mf    nfet  2    10    1   1  1  {fb vgate in}
+    feedback  Mpz   nfet  2    10    1   1  8  {csa_out vgate sum}
+    replica   Mrep  nfet  2    10    10  4  1  {xpz.vref vgate vgate}
+    replica   Mad   nfet  5    10    4   1  1  {csa_out vgate calm}
+    replica   Max   nfet  0.42 10    1   1  1  {vss calm lift}
 
-    sink     Mn4   nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
-    sink     Mn3   nfet  10   1     20  1  1  {vss vbn_csa sink}
-    sink     Mb1c  nfet  5    0.5   3   1  1  {bias1s vbnc_csa bias1}
-    sink     Mb1s  nfet  5    1     3   1  1  {vss vbn_csa bias1s}
-    sink     Mb2c  nfet  5    0.5   3   1  1  {bias2s vbnc_csa bias2}
-    sink     Mb2s  nfet  5    1     3   1  1  {vss vbn_csa bias2s}
-    sink     Mpdc  nfet  5    0.5   2   1  1  {pbiass vbnc_pz pbias}
-    sink     Mpds  nfet  5    1     2   1  1  {vss vbn_pz pbiass}
-    sink     Cvbn  nfet  20   20    5   1  1  {vss vbn_csa vss}
+    sink      Mn4   nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
+    sink      Mn3   nfet  10   1     20  1  1  {vss vbn_csa sink}
+    sink      Mb1c  nfet  5    0.5   3   1  1  {bias1s vbnc_csa bias1}
+    sink      Mb1s  nfet  5    1     3   1  1  {vss vbn_csa bias1s}
+    sink      Mb2c  nfet  5    0.5   3   1  1  {bias2s vbnc_csa bias2}
+    sink      Mb2s  nfet  5    1     3   1  1  {vss vbn_csa bias2s}
+    sink      Mpdc  nfet  5    0.5   2   1  1  {pbiass vbnc_pz pbias}
+    sink      Mpds  nfet  5    1     2   1  1  {vss vbn_pz pbiass}
 
-    nwell    Mp1   pfet  5    0.5   94  1  1  {vdd xcsa.vbp1 xcsa.fold}
-    nwell    Mb1   pfet  5    0.5   1   1  1  {vdd bias1 bias1f}
-    nwell    Mp2   pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
-    nwell    Mb1k  pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
-    nwell    Mb2   pfet  0.42 0.15  1   1  1  {vdd bias2 bias2}
-    nwell    Mpd   pfet  5    1     4   1  1  {vdd pbias pbias}
-    nwell    Mpv   pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
-    nwell    Mpr   pfet  1    5     1   1  1  {vdd pbias vgate}
-    nwell    Mac1  pfet  0.42 8     1   1  1  {pullup pbias calm}
-    nwell    Mac2  pfet  0.42 8     1   1  1  {vdd pbias pullup}
-    nwell    Map   pfet  2    1     1   1  1  {vdd pbias lift}
-    nwell    Mas   pfet  1    1     1   1  1  {vdd lift vgate}
+    nwell     Mp1   pfet  5    0.5   94  1  1  {vdd xcsa.vbp1 xcsa.fold}
+    nwell     Mb1   pfet  5    0.5   1   1  1  {vdd bias1 bias1f}
+    nwell     Mp2   pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
+    nwell     Mb1k  pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
+    nwell     Mb2   pfet  0.42 0.15  1   1  1  {vdd bias2 bias2}
+    nwell     Mpd   pfet  5    1     4   1  1  {vdd pbias pbias}
+    nwell     Mpv   pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
+    nwell     Mpr   pfet  1    5     1   1  1  {vdd pbias vgate}
+    nwell     Mac1  pfet  0.42 8     1   1  1  {pullup pbias calm}
+    nwell     Mac2  pfet  0.42 8     1   1  1  {vdd pbias pullup}
+    nwell     Map   pfet  2    1     1   1  1  {vdd pbias lift}
+    nwell     Mas   pfet  1    1     1   1  1  {vdd lift vgate}
 
-    passives Cl    nfet  20   20    4   1  2  {csa_out vload csa_out}
-    passives Cb1   pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
-    passives Cb2   pfet  20   20    3   1  1  {vdd vbp2 vdd}
-    passives Rb1   0p35  0.35 1000  20  1  1  {bias1 xcsa.vbp1}
-    passives Rb2   0p35  0.35 1000  20  1  1  {bias2 vbp2}
-    passives Rl    5p73  5.73 1     1   1  1  {vdd vload}
-    passives Rx    1p41  1.41 10    1   1  1  {cpz sum}
+    loads     Cl    nfet  20   20    4   1  2  {csa_out vload csa_out}
+    filters   Cb1   pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
+    filters   Cb2   pfet  20   20    3   1  1  {vdd vbp2 vdd}
+    filters   Rl    5p73  5.73 1     1   1  1  {vdd vload}
+    resistors Rb1   0p35  0.35 1000  40  1  1  {bias1 xcsa.vbp1}
+    resistors Rb2   0p35  0.35 1000  40  1  1  {bias2 vbp2}
+    resistors Rx    1p41  1.41 10    1   1  1  {cpz sum}
+    resistors Cvbn  nfet  20   20    5   1  1  {vss vbn_csa vss}
 
-    capacitor Cf   mim   11   11    1   1  4  {fb in}
-    capacitor Cpz  mim   11   11    1   1  32 {csa_out cpz}
-    capacitor Ct   mim   7    7     1   1  1  {inj in}
+    capacitor Cf    mim   11   11    1   1  4  {fb in}
+    capacitor Cpz   mim   11   11    1   1  32 {csa_out cpz}
+    capacitor Ct    mim   7    7     1   1  1  {inj in}
 }
 
 # Ports in the order of cells/scarf_core.spice, and inner nets that benches read
@@ -55,7 +55,7 @@ set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
 set probes {xpz.vref xcsa.fold xcsa.vbp1}
 
 # Rows from the bottom up, and the units of the capacitor array around its centre
-set row_order {passives nwell sink feedback input capacitor}
+set row_order {loads filters resistors sink nwell replica feedback input capacitor}
 set array_columns 6
 set array_rows 6
 
@@ -676,9 +676,7 @@ foreach row $row_order {
             set top [expr {max($top, $top_plain)}]
         }
         feedback {
-            lassign [matched_row $row [lrange $entries 0 1] 0 $y] x_end top
-            lassign [plain_row $row [lrange $entries 2 end] $x_end $y] x_end top_plain
-            set top [expr {max($top, $top_plain)}]
+            lassign [matched_row $row $entries 0 $y] x_end top
         }
         capacitor {
             lassign [capacitor_array $row [lrange $entries 0 1] $array_columns $array_rows 0 [expr {$y + 2.0}]] x_end top
