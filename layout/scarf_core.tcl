@@ -574,6 +574,23 @@ proc capacitor_array {row entries columns rows x y} {
     }
     set right [expr {$x + $grid_columns * $px - $unit_gap}]
 
+    # dummies joined on metal 4 around the ring and tied to vss at the top right
+    for {set i 0} {$i < $grid_rows} {incr i} {
+        for {set j 0} {$j < $grid_columns} {incr j} {
+            if {$kind($i,$j) ne "dummy"} continue
+            set j2 [expr {$j + 1}]
+            set i2 [expr {$i + 1}]
+            if {$j2 < $grid_columns && $kind($i,$j2) eq "dummy"} {
+                rect metal4 [expr {$ox($j) + $w / 2.0 + 0.8}] [expr {$oy($i) - 0.5}] [expr {$ox($j2) - $w / 2.0 - 0.435}] [expr {$oy($i) + 0.5}]
+            }
+            if {$i2 < $grid_rows && $kind($i2,$j) eq "dummy"} {
+                rect metal4 [expr {$ox($j) - 1.23}] [expr {$oy($i) + $l / 2.0 - 0.295}] [expr {$ox($j) - 0.23}] [expr {$oy($i2) - $l / 2.0 + 0.295}]
+            }
+        }
+    }
+    set top_row [expr {$grid_rows - 1}]
+    lappend exits [list vss metal4 $oy($top_row) [expr {$ox([expr {$grid_columns - 1}]) + $w / 2.0 + 0.6}]]
+
     # top plates: the upper line for the outer units, the lower line for the inner ones
     set line [expr {($l - 0.39) / 2.0 - 0.81 - 0.3}]
     for {set i 1} {$i <= $rows} {incr i} {
