@@ -2,16 +2,31 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test clean
+.PHONY: sim test layout clean
 
 # chain bench at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/scarf.toml chain --corner tt
 
 # every sign-off configuration, then the measurement script tests
-test:
+test: layout
 	$(PYTHON) scripts/run_tests.py
+
+# core GDS, its merged extraction and its picture
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@echo "== drawing scarf_core (log in build/layout/draw.log)"
+	$(MAGIC) layout/scarf_core.tcl > build/layout/draw.log 2>&1
+	test -s build/layout/scarf_core.gds || { grep -i error build/layout/draw.log; exit 1; }
+	@echo "== extracting scarf_core (log in build/layout/extract.log)"
+	cd build/layout && $(MAGIC) ../../layout/scarf_core_extract.tcl > extract.log 2>&1
+	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice \
+		build/layout/scarf_core_fingers.spice cells/scarf_core.spice build/layout/scarf_core.spice
+	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
 
 clean:
 	rm -rf build
