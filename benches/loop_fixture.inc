@@ -9,7 +9,6 @@ xdisc out vth trig vbn_disc vbnc_disc vdd 0 scarf_disc
 * wire loads as in scarf_channel
 cw_sum sum 0 30f
 cw_out out 0 40f
-cw_csa csa_out 0 20f
 
 * supplies, detector and loads
 vdd vdd 0 {vdd}

@@ -6,10 +6,10 @@ xshaper sum out out vbn_shaper vbnc_shaper vdd vss scarf_shaper
 xdisc out vth trig vbn_disc vbnc_disc vdd vss scarf_disc
 
 * estimated wire loads
-* about 0.2 fF/um of metal 2 over the routes of a 150 um wide channel
+* about 0.2 fF/um of metal 2 over the routes of a 150 um wide channel, on the nets between
+* blocks; csa_out lies inside the drawn core, whose extraction carries its wiring
 cw_sum sum vss 30f
 cw_out out vss 40f
-cw_csa csa_out vss 20f
 cw_vbn_csa vbn_csa vss 30f
 cw_vbnc_csa vbnc_csa vss 30f
 cw_vbn_pz vbn_pz vss 30f

@@ -54,10 +54,8 @@ set devices {
 set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
 set probes {xpz.vref xcsa.fold xcsa.vbp1}
 
-# Rows from the bottom up, and the units of the capacitor array around its centre
+# Rows from the bottom up
 set row_order {loads filters resistors sink nwell replica feedback input capacitor}
-set array_columns 6
-set array_rows 6
 
 # Spacing in um
 set device_gap 2.6
@@ -525,10 +523,16 @@ proc plain_row {row entries x y} {
 # metal 3. The first entry's bottom plate leaves through the gap between its middle rows.
 set exits {}
 
-proc capacitor_array {row entries columns rows x y} {
+proc capacitor_array {row entries x y} {
     global unit_gap exits
     lassign [lindex $entries 0] inner_name - w l - - inner_count inner_nets
     lassign [lindex $entries 1] outer_name - - - - - outer_count outer_nets
+
+    # the smallest square of active units, with an even side so that its centre falls
+    # between units when the inner count is even
+    set columns [expr {int(ceil(sqrt($inner_count + $outer_count)))}]
+    if {($columns - $inner_count) % 2} {incr columns}
+    set rows $columns
     set px [expr {$w + 1.86 + $unit_gap}]
     set py [expr {$l + 0.4 + $unit_gap}]
     set grid_columns [expr {$columns + 2}]
@@ -543,7 +547,6 @@ proc capacitor_array {row entries columns rows x y} {
         }
     }
     set places [lsort -real -index 0 $places]
-    if {$inner_count + $outer_count > [llength $places]} {error "capacitor array too small"}
     array set kind {}
     for {set i 0} {$i < $grid_rows} {incr i} {
         for {set j 0} {$j < $grid_columns} {incr j} {set kind($i,$j) dummy}
@@ -696,7 +699,7 @@ foreach row $row_order {
             lassign [matched_row $row $entries 0 $y] x_end top
         }
         capacitor {
-            lassign [capacitor_array $row [lrange $entries 0 1] $array_columns $array_rows 0 [expr {$y + 2.0}]] x_end top
+            lassign [capacitor_array $row [lrange $entries 0 1] 0 [expr {$y + 2.0}]] x_end top
             lassign [lindex $entries 2] name - w l - - - nets
             set x_end [capacitor $row ${row}_$name $w $l $nets [expr {$x_end + 1.0}] [expr {$y + 2.0 + $unit_gap / 2.0}]]
         }
