@@ -238,7 +238,7 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
         foreach side {1 -1} {
             set xs1 {}
             for {set j 0} {$j < $nf} {incr j} {
-                if {$alternate && (($j % 2 == 1) != ($side == 1))} continue
+                if {$alternate && ((($j + $r) % 2 == 1) != ($side == 1))} continue
                 lappend xs1 [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch}]
             }
             set pad [expr {max($l - 0.16, 0.3) / 2.0 + 0.06}]
@@ -758,7 +758,7 @@ foreach key [array names ends] {
         set low($net) [expr {min($low($net), $track)}]
         set high($net) [expr {max($high($net), $track)}]
     }
-    hwire metal4 $track [expr {[lindex $xs 0] - 0.2}] [expr {$x2 + 0.2}] 0.4
+    hwire metal4 $track [expr {[lindex $xs 0] - 0.2}] [expr {max($x2, [lindex $xs 0] + 0.4) + 0.2}] 0.4
 }
 foreach exit $exits {
     lassign $exit net layer y x
