@@ -21,7 +21,7 @@ layout:
 	mkdir -p build/layout
 	@echo "== drawing scarf_core (log in build/layout/draw.log)"
 	$(MAGIC) layout/scarf_core.tcl > build/layout/draw.log 2>&1
-	test -s build/layout/scarf_core.gds || { grep -i error build/layout/draw.log; exit 1; }
+	@test -s build/layout/scarf_core.gds || { grep -i error build/layout/draw.log; exit 1; }
 	@echo "== extracting scarf_core (log in build/layout/extract.log)"
 	cd build/layout && $(MAGIC) ../../layout/scarf_core_extract.tcl > extract.log 2>&1
 	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice \

@@ -4,6 +4,8 @@
 # placement row, name, kit device, finger width and length (um), fingers, stacked rows,
 # separate copies, then its nets (MOSFET: source gate drain; resistor and capacitor: the
 # two ends, top plate first). A resistor's fingers are series segments of equal length l/n.
+# Fingers keep the schematic's width, since the kit's models shift with width, except the
+# 200 um output sink, which is folded into fingers of the bias tree's 10 um unit.
 set devices {
     input     M1    nfet  5    0.5   120 5  1  {vss in xcsa.fold}
     input     Mv    nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
@@ -11,24 +13,24 @@ set devices {
     feedback  Mf    nfet  2    10    1   1  1  {fb vgate in}
     feedback  Mpz   nfet  2    10    1   1  8  {csa_out vgate sum}
     replica   Mrep  nfet  2    10    10  4  1  {xpz.vref vgate vgate}
-    replica   Mad   nfet  5    10    4   1  1  {csa_out vgate calm}
+    replica   Mad   nfet  20   10    1   1  1  {csa_out vgate calm}
     replica   Max   nfet  0.42 10    1   1  1  {vss calm lift}
 
     sink      Mn4   nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
     sink      Mn3   nfet  10   1     20  1  1  {vss vbn_csa sink}
-    sink      Mb1c  nfet  5    0.5   3   1  1  {bias1s vbnc_csa bias1}
-    sink      Mb1s  nfet  5    1     3   1  1  {vss vbn_csa bias1s}
-    sink      Mb2c  nfet  5    0.5   3   1  1  {bias2s vbnc_csa bias2}
-    sink      Mb2s  nfet  5    1     3   1  1  {vss vbn_csa bias2s}
-    sink      Mpdc  nfet  5    0.5   2   1  1  {pbiass vbnc_pz pbias}
-    sink      Mpds  nfet  5    1     2   1  1  {vss vbn_pz pbiass}
+    sink      Mb1c  nfet  15   0.5   1   1  1  {bias1s vbnc_csa bias1}
+    sink      Mb1s  nfet  15   1     1   1  1  {vss vbn_csa bias1s}
+    sink      Mb2c  nfet  15   0.5   1   1  1  {bias2s vbnc_csa bias2}
+    sink      Mb2s  nfet  15   1     1   1  1  {vss vbn_csa bias2s}
+    sink      Mpdc  nfet  10   0.5   1   1  1  {pbiass vbnc_pz pbias}
+    sink      Mpds  nfet  10   1     1   1  1  {vss vbn_pz pbiass}
 
     nwell     Mp1   pfet  5    0.5   94  1  1  {vdd xcsa.vbp1 xcsa.fold}
     nwell     Mb1   pfet  5    0.5   1   1  1  {vdd bias1 bias1f}
     nwell     Mp2   pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
     nwell     Mb1k  pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
     nwell     Mb2   pfet  0.42 0.15  1   1  1  {vdd bias2 bias2}
-    nwell     Mpd   pfet  5    1     4   1  1  {vdd pbias pbias}
+    nwell     Mpd   pfet  20   1     1   1  1  {vdd pbias pbias}
     nwell     Mpv   pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
     nwell     Mpr   pfet  1    5     1   1  1  {vdd pbias vgate}
     nwell     Mac1  pfet  0.42 8     1   1  1  {pullup pbias calm}
