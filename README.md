@@ -19,7 +19,8 @@ self-trigger. The aim is 1000 e rms ENC with 20 pF of detector capacitance.
 ```
 
 Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po. The whole channel is simulated on transistors. Nothing is drawn yet.
+res_high_po. The whole channel is simulated on transistors. The core (`scarf_core`: the CSA
+with its feedback and pole-zero network) is drawn, and every bench simulates its extraction.
 
 ## Results
 
@@ -55,7 +56,8 @@ ENC are stretch rows, which are printed and gate nothing.
 
 ## Running it
 
-You need the `signoff` command, ngspice, Python 3 and GNU make. `signoff` is the project's
+You need the `signoff` command, ngspice, Magic, Python 3, KLayout's Python module (in
+`$PYTHON_EXE`) and GNU make. `signoff` is the project's
 sign-off tool: it runs the benches at every corner and judges each figure against the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -63,7 +65,8 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `chain` bench at tt and prints its figures |
-| `make test` | runs `signoff run` on each configuration in `signoff/`, then the measurement script tests, and ends on an `N passed, N failed` line |
+| `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, and redraws `doc/scarf_core.png` |
+| `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -88,8 +91,33 @@ everything that failed is on the pending list.
 | `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown) and the test run |
 | `tests/` | tests of the measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the core's Magic drawing script, its extraction script and netlist merger, and the picture script |
+| `doc/` | the design review table, the design notes and the picture of the drawn core |
 
 The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
 which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
 double-injection probe.
+
+## Core layout
+
+![Drawn core](doc/scarf_core.png)
+
+`layout/scarf_core.tcl` draws the core from the kit's device generators in Magic. Every
+device count and size sits in the table at the top of the script, one row a device, with the
+placement row, finger width and length, fingers, stacked rows, copies and nets. To redraw
+the core after a size change, you edit that row (or add one for a new device, on a net name
+of your choice) and run `make layout`. The nets of a device must agree with the schematic,
+or LVS in `signoff run signoff/scarf_core.toml` fails. Fingers keep the schematic's width
+where they can, because the kit's models shift with width.
+
+The rows are, from the bottom: load capacitor, gate filters, filter resistors, output sink
+and NMOS bias legs, n-well (PMOS source with its reference finger at the centre, cascode
+and PMOS bias legs), replica and start-up devices, Mf with its copies, the input device M1
+with the `vref` finger at its centre, and the capacitor array with Cf at its centre and
+Ctest beside it. Each row's nets rise on metal 3 to metal 4 tracks above the row, and nets
+that leave their row run on metal 3 lines at the right, where the ports and the probed inner
+nets (`xpz.vref`, `xcsa.fold`, `xcsa.vbp1`) are labelled.
+
+The simulated netlist is the project's own extraction: capacitance only, with the parallel
+fingers of each device merged into one instance that carries their count as `m` and `mult`.
+`signoff` checks that it matches the schematic and holds Magic's capacitance.
