@@ -146,3 +146,63 @@ Two intermediate versions failed. One drove the lift device from a node that cou
 fall below ``vref``, which leaves a pfet_01v8 off at ss_cold. A 16 um long, 0.42 um wide
 pfet also failed, because the kit has no valid bin for it, so two 8 um devices sit in
 series. Start-up now settles within 145 us.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Extracted finger by finger, the core holds about 850 transistors, and one ``chain`` run at tt
+took 214 s against 16 s on the schematic. The core is now signed off on its own extraction
+(``make layout``), in which Magic merges parallel fingers into one instance that carries
+their count as ``m`` and ``mult``, so each device keeps the mismatch of its whole area.
+``chain`` at tt now takes 27 s, and ``offset`` with its 30 samples 130 s on two cores
+against 79 s for the schematic.
+
+Junction areas multiplied in the merged netlist
+-----------------------------------------------
+
+Magic puts the whole diffusion of a node on one of its fingers, and its merge keeps the
+first finger's areas, which ngspice then multiplies by ``m``. The two dummies at the ends of
+the PMOS source would have put 178 um2 of extra junction on the fold node. The merger now
+takes each device's areas and perimeters from an unmerged run of the same extraction,
+summed over its fingers, so every node keeps the junction that Magic found.
+
+Bias moved by folding small devices
+-----------------------------------
+
+The first drawing folded the 20 um bias diodes and the 15 um bias legs into 5 um fingers.
+The kit's models shift with width, so ``vref`` fell by 10 mV at tt and, at ss_cold with the
+leakage drawn out of ``in``, ``csa_out`` was still swinging by 0.7 mV with a 20 us period
+at the end of the 250 us start-up record. Every device is now drawn with the schematic's
+finger width, except the 200 um output sink, which is folded into fingers of the bias
+tree's 10 um unit. ``vref`` then matches the schematic to 0.1 mV and start-up settles in
+152 to 159 us at ss_cold.
+
+Floating dummy capacitor units
+------------------------------
+
+The ring of dummy MIM units first had each unit's plates shorted but tied to nothing. The
+extracted core then held nodes with no DC path, the operating point of ``core_loop`` failed
+and no crossover was found. The dummies are now joined on metal 4 around the ring and tied to
+``vss``.
+
+Probes inside the extracted core
+--------------------------------
+
+``pulse`` reads ``v(xchan.xcore.xpz.vref)``, where ``xcore`` sits inside ``scarf_channel``.
+``signoff`` renames such probes for an extracted cell only where the deck instantiates that
+cell itself. The drawn core therefore labels these nets as ``xpz.vref``, ``xcsa.fold`` and
+``xcsa.vbp1``, and the project's extraction keeps the names, so ngspice's flattened names
+are the schematic's.
+
+Slips in the drawing script
+---------------------------
+
+Magic's ``box values`` takes lambda while the kit's startup file sets ``snap lambda``, so the
+first wires landed at twice their coordinates. The script sets ``snap internal``. A via
+whose centre lay on a half grid step came out 5 nm narrow after rounding, and Magic wrote no
+cut for it, which split the cascode's gate in two. Centres are now put on the 5 nm grid
+before the sizes are added. Five rows of M1 in one tap ring left the middle rows more than
+15 um from a tap (LU.2), so every row has its own ring. The ``in`` path out of the capacitor
+array came within 1.34 um of the Cpz plates (capm.11), so the units stand 3 um apart. The
+generator alternates the gate contacts of short fingers between stacked rows, which the
+gate bars must follow.
