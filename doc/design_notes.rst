@@ -150,7 +150,7 @@ series. Start-up now settles within 145 us.
 Extracted core too slow to simulate
 -----------------------------------
 
-Extracted finger by finger, the core holds about 850 transistors, and one ``chain`` run at tt
+Extracted finger by finger, the core holds 873 transistors, and one ``chain`` run at tt
 took 214 s against 16 s on the schematic. The core is now signed off on its own extraction
 (``make layout``), in which Magic merges parallel fingers into one instance that carries
 their count as ``m`` and ``mult``, so each device keeps the mismatch of its whole area.
@@ -162,7 +162,7 @@ Junction areas multiplied in the merged netlist
 
 Magic puts the whole diffusion of a node on one of its fingers, and its merge keeps the
 first finger's areas, which ngspice then multiplies by ``m``. The two dummies at the ends of
-the PMOS source would have put 178 um2 of extra junction on the fold node. The merger now
+the PMOS source would have put 89 um2 of extra junction on the fold node. The merger now
 takes each device's areas and perimeters from an unmerged run of the same extraction,
 summed over its fingers, so every node keeps the junction that Magic found.
 
