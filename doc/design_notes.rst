@@ -150,7 +150,7 @@ series. Start-up now settles within 145 us.
 Extracted core too slow to simulate
 -----------------------------------
 
-Extracted finger by finger, the core holds 873 transistors, and one ``chain`` run at tt
+Extracted finger by finger, the core holds close to 900 transistors, and one ``chain`` run at tt
 took 214 s against 16 s on the schematic. The core is now signed off on its own extraction
 (``make layout``), in which Magic merges parallel fingers into one instance that carries
 their count as ``m`` and ``mult``, so each device keeps the mismatch of its whole area.
