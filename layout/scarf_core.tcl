@@ -52,15 +52,14 @@ set devices {
     capacitor Ct    mim   7    7     1   1  1  {inj in}
 }
 
-# Ports in the order of cells/scarf_core.spice, and inner nets that benches read
+# List ports in the order of cells/scarf_core.spice, then inner nets that benches read
 set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
 set probes {xpz.vref xcsa.fold xcsa.vbp1}
 
-# Rows from the bottom up
+# Stack rows from the bottom up
 set row_order {loads filters resistors sink nwell replica feedback input capacitor}
 
-# Spacing in um
-set device_gap 2.6
+# Set spacings in um
 set row_gap 2.0
 set track_pitch 0.9
 set spine_pitch 1.5
@@ -73,9 +72,7 @@ load scarf_core -silent
 select top cell
 erase *
 
-# Paint helpers
-
-# Magic's internal unit is 5 nm
+# Convert um to Magic's internal unit of 5 nm
 proc unit {value} {
     return [expr {round($value * 200.0)}]
 }
@@ -101,47 +98,40 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# Vias centred on a point, with the metal on both sides
-proc via1 {x y {direction v}} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    if {$direction eq "v"} {set dx 0.13; set dy 0.18} else {set dx 0.18; set dy 0.13}
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Draw vias centred on a point: cut layer and half size, then each metal's half sizes
+set vias {
+    via1 {0.13 0.13 metal1 {0.13 0.18} metal2 {0.13 0.18}}
+    via2 {0.14 0.14 metal2 {0.14 0.19} metal3 {0.19 0.165}}
+    via3 {0.16 0.16 metal3 {0.21 0.16} metal4 {0.165 0.165}}
+    via4 {0.59 0.59 metal4 {0.78 0.78} metal5 {0.81 0.81}}
 }
 
-proc via2 {x y} {
+# A via1 laid across (direction h) swaps its metal half sizes
+proc paint_via {cut x y {direction v}} {
+    global vias
     set x [on_grid $x]
     set y [on_grid $y]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lassign [dict get $vias $cut] dx dy lower lower_size upper upper_size
+    foreach {layer size} [list $lower $lower_size $upper $upper_size] {
+        lassign $size mx my
+        if {$direction eq "h"} {lassign [list $my $mx] mx my}
+        rect $layer [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    }
+    rect $cut [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-proc via3 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+proc via1 {x y {direction v}} {paint_via via1 $x $y $direction}
+proc via2 {x y} {paint_via via2 $x $y}
+proc via3 {x y} {paint_via via3 $x $y}
+proc via4 {x y} {paint_via via4 $x $y}
 
-proc via4 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect metal4 [expr {$x - 0.78}] [expr {$y - 0.78}] [expr {$x + 0.78}] [expr {$y + 0.78}]
-    rect metal5 [expr {$x - 0.81}] [expr {$y - 0.81}] [expr {$x + 0.81}] [expr {$y + 0.81}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
-# Metal 1 up to metal 3, where a riser starts
+# Stack metal 1 up to metal 3, where a riser starts
 proc stack {x y {direction h}} {
     via1 $x $y $direction
     via2 $x $y
 }
 
-# Pins collect where each row's nets leave for the channel above it
+# Collect pins, where each row's nets leave for the channel above it
 set pins {}
 
 proc pin {row net x y} {
@@ -163,7 +153,7 @@ proc place {kind name x y params} {
     return [list [list [expr {($x + $x2) / 2.0}] [expr {($y + $y2) / 2.0}]] [list $x $y $x2 $y2]]
 }
 
-# Finger geometry of the kit's MOSFET generator, about the device origin
+# Follow the finger geometry of the kit's MOSFET generator, about the device origin
 proc finger_pitch {l nf} {
     set half [expr {$l / 2.0}]
     if {$nf > 1 && $half < 0.0925} {set half 0.0925}
@@ -189,7 +179,6 @@ proc mos_params {model w l nf m guard} {
 # to the right). Narrow single fingers take their straps at mid height and lift the gate
 # on metal 1 above the outline.
 proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
-    global device_gap
     lassign $nets source gate drain
     lassign $origin ox oy
     lassign $outline x1 y1 x2 y2
@@ -214,7 +203,7 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
             set ys [expr {$yc - $w / 4.0}]
         }
 
-        # drain and source straps
+        # strap drains and sources
         set last_drain $ox
         set first_source $x2
         for {set k 0} {$k <= $nf} {incr k} {
@@ -236,7 +225,7 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
             via1 [expr {$ox + $nf * $pitch / 2.0 + 0.57}] $ys
         }
 
-        # gate bars over the contacted fingers, top and bottom
+        # join the contacted gates, top and bottom
         foreach side {1 -1} {
             set xs1 {}
             for {set j 0} {$j < $nf} {incr j} {
@@ -300,7 +289,6 @@ proc tap_ring {row model x1 y1 x2 y2} {
 
 # One MOSFET with its guard ring, lower left at (x, y). Returns the next free x.
 proc mos {row name model w l nf m nets x y {guard 1}} {
-    global device_gap
     lassign [place ${model}_01v8 $name $x $y [mos_params $model $w $l $nf $m $guard]] origin outline
     return [mos_wiring $row $model $w $l $nf $m $nets $origin $outline $guard]
 }
@@ -319,7 +307,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
     set gy [gate_offset $model $w]
     set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
 
-    # strip nets from the outer end inwards, and the gates of the two dummies
+    # name the strips from the outer end inwards
     set strips [list $source]
     for {set i 0} {$i <= $half} {incr i} {
         lappend strips [expr {$i % 2 ? $drain : $source}]
@@ -353,7 +341,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
         set ring_x2 [expr {$right_end + 1.4}]
         set top [lindex $right_outline 3]
 
-        # straps: source across the whole row, drain on each half
+        # strap the sources across the whole row, the drains on each half
         hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {$ring_x2 + 0.9}] 0.36
         foreach origin [list $left_origin $right_origin] side {left right} {
             set ox [lindex $origin 0]
@@ -371,7 +359,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
                 via2 $xd_right $yd
             }
 
-            # gate bars over the active fingers, dummies to their neighbours
+            # join the active gates, and tie each dummy to its neighbour strip
             set first [expr {$ox + (1 - ($nf - 1) / 2.0) * $pitch}]
             set last [expr {$ox + ($half - ($nf - 1) / 2.0) * $pitch}]
             hwire metal1 [expr {$yc + $gy}] [expr {$first - $pad}] [expr {$last + $pad}] 0.23
@@ -392,7 +380,7 @@ proc finger_array {row model w l fingers rows nets reference x y} {
             }
         }
 
-        # reference finger: source strips, drain strips, and its dummies
+        # wire the reference finger and its dummies
         if {$r == $centre_row} {
             set ox [lindex $slot_origin 0]
             set rp $slot_pitch
@@ -530,8 +518,8 @@ proc capacitor_array {row entries x y} {
     lassign [lindex $entries 0] inner_name - w l - - inner_count inner_nets
     lassign [lindex $entries 1] outer_name - - - - - outer_count outer_nets
 
-    # the smallest square of active units, with an even side so that its centre falls
-    # between units when the inner count is even
+    # Size the smallest square of active units. Its side is even, so that its centre
+    # falls between units when the inner count is even.
     set columns [expr {int(ceil(sqrt($inner_count + $outer_count)))}]
     if {($columns - $inner_count) % 2} {incr columns}
     set rows $columns
@@ -579,7 +567,7 @@ proc capacitor_array {row entries x y} {
     }
     set right [expr {$x + $grid_columns * $px - $unit_gap}]
 
-    # dummies joined on metal 4 around the ring and tied to vss at the top right
+    # join the dummies on metal 4 around the ring, tied to vss at the top right
     for {set i 0} {$i < $grid_rows} {incr i} {
         for {set j 0} {$j < $grid_columns} {incr j} {
             if {$kind($i,$j) ne "dummy"} continue
@@ -596,7 +584,7 @@ proc capacitor_array {row entries x y} {
     set top_row [expr {$grid_rows - 1}]
     lappend exits [list vss metal4 $oy($top_row) [expr {$ox([expr {$grid_columns - 1}]) + $w / 2.0 + 0.6}]]
 
-    # top plates: the upper line for the outer units, the lower line for the inner ones
+    # wire top plates, the outer units to the upper line and the inner ones to the lower
     set line [expr {($l - 0.39) / 2.0 - 0.81 - 0.3}]
     for {set i 1} {$i <= $rows} {incr i} {
         set lower [expr {$i in $rows_with_inner ? [lindex $inner_nets 0] : [lindex $outer_nets 0]}]
@@ -610,7 +598,7 @@ proc capacitor_array {row entries x y} {
         }
     }
 
-    # bottom plates, with the inner net's way out between its middle rows
+    # bridge bottom plates, leaving the inner net a way out between its middle rows
     set exit_row [lindex $rows_with_inner 0]
     set inner_columns {}
     for {set j 0} {$j < $grid_columns} {incr j} {
@@ -636,7 +624,7 @@ proc capacitor_array {row entries x y} {
     via3 [expr {$right + 0.8}] $corridor
     lappend exits [list [lindex $inner_nets 1] metal4 $corridor [expr {$right + 0.8}]]
 
-    # outer net's way out through the right column, between the first two active rows
+    # lead the outer net out between the first two active rows
     set outer_exit [expr {$oy(1) + $py / 2.0}]
     hwire metal3 $outer_exit [expr {$ox($columns) - 1.5}] [expr {$right + 1.0}] 0.6
     via3 [expr {$right + 0.8}] $outer_exit
@@ -660,7 +648,7 @@ proc capacitor {row name w l nets x y} {
     return [lindex $outline 2]
 }
 
-# Channel above a row: one metal 4 track for each net of its pins
+# Assign the channel above a row one metal 4 track for each net of its pins
 proc channel_tracks {row base} {
     global pins track_pitch tracks
     set nets {}
@@ -675,7 +663,7 @@ proc channel_tracks {row base} {
     return [expr {$base + $k * $track_pitch + 0.45}]
 }
 
-# Rows from the bottom up
+# Draw the rows from the bottom up
 set rows_drawn {}
 set y 0
 set right 0
@@ -714,7 +702,7 @@ foreach row $row_order {
     set y [expr {[channel_tracks $row [expr {$top + 0.8}]] + $row_gap}]
 }
 
-# Nets that leave their row run on metal 3 spines at the right
+# Give each net that leaves its row a metal 3 spine at the right
 set spine_nets {}
 foreach pin $pins {
     set net [lindex $pin 1]
@@ -738,7 +726,7 @@ foreach net $spine_nets {
     incr k
 }
 
-# Risers from each pin to its track, tracks along the channel to the spine
+# Run risers from the pins to their tracks, and tracks along the channel to the spines
 foreach row $rows_drawn {
     foreach pin $pins {
         lassign $pin pin_row net x y
@@ -779,7 +767,7 @@ foreach net $spine_nets {
     vwire metal3 $spine($net) [expr {$low($net) - 1.0}] [expr {$high($net) + 0.3}] 0.6
 }
 
-# Labels: ports in the schematic's order, then the probed inner nets
+# Label the ports in the schematic's order, then the probed inner nets
 set index 1
 foreach net [concat $ports $probes] {
     set x $spine($net)
