@@ -11,7 +11,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 sim:
 	$(SIGNOFF) sim signoff/scarf.toml chain --corner tt
 
-# every sign-off configuration, then the measurement script tests
+# the core layout, every sign-off configuration, then the script tests
 test: layout
 	$(PYTHON) scripts/run_tests.py
 
