@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test layout clean
+.PHONY: sim test layout crossings mismatch clean
 
 # chain bench at the typical corner
 sim:
@@ -27,6 +27,21 @@ layout:
 	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice \
 		build/layout/scarf_core_fingers.spice cells/scarf_core.spice build/layout/scarf_core.spice
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
+
+# Record the sweep even when rows fail there, then report the verdict.
+crossings:
+	mkdir -p build
+	$(SIGNOFF) run sweeps/crossings.toml > build/crossings.log 2>&1; echo $$? > build/crossings.status
+	tail -n 1 build/crossings.log
+	$(PYTHON) scripts/sweep_table.py sweeps/crossings.toml build/signoff/crossings/spec/values.csv \
+		--title "SCARF crossing results" --command "make crossings" --output doc/crossings.rst
+
+mismatch:
+	mkdir -p build
+	$(SIGNOFF) run sweeps/mismatch.toml > build/mismatch.log 2>&1; echo $$? > build/mismatch.status
+	tail -n 1 build/mismatch.log
+	$(PYTHON) scripts/sweep_table.py sweeps/mismatch.toml build/signoff/mismatch/spec/values.csv \
+		--title "SCARF mismatch results" --command "make mismatch" --output doc/mismatch.rst
 
 clean:
 	rm -rf build
