@@ -5,51 +5,74 @@
 # separate copies, then its nets (MOSFET: source gate drain; resistor and capacitor: the
 # two ends, top plate first). A resistor's fingers are series segments of equal length l/n.
 # Fingers keep the schematic's width, since the kit's models shift with width, except the
-# 200 um output sink, which is folded into fingers of the bias tree's 10 um unit.
+# 200 um output sink, which is folded into fingers of the bias tree's 10 um unit. A device
+# too wide for one row takes several table rows on the same nets.
 set devices {
-    input     M1    nfet  5    0.5   120 5  1  {vss in xcsa.fold}
-    input     Mv    nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
+    input     M1     nfet  5    0.5   180 5  1  {vss in input_drain}
+    input     Mv     nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
 
-    feedback  Mf    nfet  2    10    1   1  1  {fb vgate in}
-    feedback  Mpz   nfet  2    10    1   1  8  {csa_out vgate sum}
-    replica   Mrep  nfet  2    10    10  4  1  {xpz.vref vgate vgate}
-    replica   Mad   nfet  20   10    1   1  1  {csa_out vgate calm}
-    replica   Max   nfet  0.42 10    1   1  1  {vss calm lift}
+    feedback  Mf     nfet  2    10    1   1  1  {fb vgate in}
+    feedback  Mpz    nfet  2    10    1   1  8  {csa_out vgate sum}
+    replica   Mrep   nfet  2    10    10  4  1  {xpz.vref vgate vgate}
+    replica   Mad    nfet  40   10    1   1  1  {csa_out vgate calm}
+    replica   Max    nfet  0.42 10    1   1  1  {vss calm lift}
 
-    sink      Mn4   nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
-    sink      Mn3   nfet  10   1     20  1  1  {vss vbn_csa sink}
-    sink      Mb1c  nfet  15   0.5   1   1  1  {bias1s vbnc_csa bias1}
-    sink      Mb1s  nfet  15   1     1   1  1  {vss vbn_csa bias1s}
-    sink      Mb2c  nfet  15   0.5   1   1  1  {bias2s vbnc_csa bias2}
-    sink      Mb2s  nfet  15   1     1   1  1  {vss vbn_csa bias2s}
-    sink      Mpdc  nfet  10   0.5   1   1  1  {pbiass vbnc_pz pbias}
-    sink      Mpds  nfet  10   1     1   1  1  {vss vbn_pz pbiass}
+    cascode   Mc     nfet  5    0.5   67  2  1  {input_drain vcascode xcsa.fold}
+    cascode   Cbc    nfet  20   20    2   1  1  {vss vcascode vss}
+    cascode   Csf    nfet  20   20    5   1  1  {vss vsink vss}
 
-    nwell     Mp1   pfet  5    0.5   94  1  1  {vdd xcsa.vbp1 xcsa.fold}
-    nwell     Mb1   pfet  5    0.5   1   1  1  {vdd bias1 bias1f}
-    nwell     Mp2   pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
-    nwell     Mb1k  pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
-    nwell     Mb2   pfet  0.42 0.15  1   1  1  {vdd bias2 bias2}
-    nwell     Mpd   pfet  20   1     1   1  1  {vdd pbias pbias}
-    nwell     Mpv   pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
-    nwell     Mpr   pfet  1    5     1   1  1  {vdd pbias vgate}
-    nwell     Mac1  pfet  0.42 8     1   1  1  {pullup pbias calm}
-    nwell     Mac2  pfet  0.42 8     1   1  1  {vdd pbias pullup}
-    nwell     Map   pfet  2    1     1   1  1  {vdd pbias lift}
-    nwell     Mas   pfet  1    1     1   1  1  {vdd lift vgate}
+    sink      Mn4    nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
+    sink      Mn3    nfet  10   1     20  1  1  {sink_bottom vsink sink}
+    sink      Mnr    nfet  15   1     1   1  1  {sink_ref_bottom sink_ref sink_ref}
+    sink      Mb1s   nfet  15   1     1   1  1  {vss vbn_csa bias1}
+    sink      Mb2c   nfet  15   0.5   1   1  1  {bias2s vbnc_csa bias2}
+    sink      Mb2s   nfet  15   1     1   1  1  {vss vbn_csa bias2s}
+    sink      Mcd    nfet  5    0.5   1   1  1  {shift cascode_feed cascode_feed}
+    sink      Mpdc   nfet  10   0.5   1   1  1  {pbiass vbnc_pz pbias}
+    sink      Mpds   nfet  10   1     1   1  1  {vss vbn_pz pbiass}
 
-    loads     Cl    nfet  20   20    4   1  2  {csa_out vload csa_out}
-    filters   Cb1   pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
-    filters   Cb2   pfet  20   20    3   1  1  {vdd vbp2 vdd}
-    filters   Rl    5p73  5.73 1     1   1  1  {vdd vload}
-    resistors Rb1   0p35  0.35 1000  40  1  1  {bias1 xcsa.vbp1}
-    resistors Rb2   0p35  0.35 1000  40  1  1  {bias2 vbp2}
-    resistors Rx    1p41  1.41 10    1   1  1  {cpz sum}
-    resistors Cvbn  nfet  20   20    5   1  1  {vss vbn_csa vss}
+    nwell     Mp1    pfet  5    0.5   120 1  1  {source_top xcsa.vbp1 xcsa.fold}
+    nwell     Mb1    pfet  5    0.5   1   1  1  {bias1_top bias1 bias1f}
+    nwell     Msr    pfet  5    0.5   1   1  1  {sink_ref_top xcsa.vbp1 sink_ref}
+    nwell     Mbc    pfet  5    0.5   1   1  1  {cascode_top xcsa.vbp1 cascode_feed}
+    nwell     Mp2    pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
+    nwell     Mb1k   pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
+    nwell     Mb2    pfet  0.42 0.15  1   1  1  {bias2_top bias2 bias2}
+    nwell     Mpd    pfet  20   1     1   1  1  {vdd pbias pbias}
+    nwell     Mpv    pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
+    nwell     Mpr    pfet  1    5     1   1  1  {vdd pbias vgate}
+    nwell     Mac1   pfet  0.42 8     1   1  1  {pullup pbias calm}
+    nwell     Mac2   pfet  0.42 8     1   1  1  {vdd pbias pullup}
+    nwell     Map    pfet  2    1     1   1  1  {vdd pbias lift}
+    nwell     Mas    pfet  1    1     1   1  1  {vdd lift vgate}
 
-    capacitor Cf    mim   11   11    1   1  4  {fb in}
-    capacitor Cpz   mim   11   11    1   1  32 {csa_out cpz}
-    capacitor Ct    mim   7    7     1   1  1  {inj in}
+    load1     Cl     nfet  20   20    9   1  1  {csa_out vload csa_out}
+    load2     Cl     nfet  20   20    9   1  1  {csa_out vload csa_out}
+    load3     Cl     nfet  20   20    5   1  1  {csa_out vload csa_out}
+    load3     Cl2    nfet  20   20    5   1  1  {vss vload vss}
+    load4     Cl2    nfet  20   20    9   1  1  {vss vload vss}
+    load5     Cl2    nfet  20   20    9   1  1  {vss vload vss}
+    filters   Cb1    pfet  25   20    5   1  1  {vdd xcsa.vbp1 vdd}
+    filters   Cb2    pfet  20   20    3   1  1  {vdd vbp2 vdd}
+
+    resistors Rb1    0p35  0.35 1000  40  1  1  {bias1 xcsa.vbp1}
+    resistors Rb2    0p35  0.35 1000  40  1  1  {bias2 vbp2}
+    resistors Rl     0p35  0.35 200   8   1  1  {vdd vload}
+    resistors Rsf    0p35  0.35 100   4   1  1  {sink_ref vsink}
+    resistors Rbc    0p35  0.35 100   4   1  1  {cascode_feed vcascode}
+    resistors Rshift 0p35  0.35 16    1   1  1  {shift vss}
+    resistors Rx     1p41  1.41 10    1   1  1  {cpz sum}
+    resistors Rs     5p73  5.73 7.5   1   1  1  {sink_bottom vss}
+    resistors Rd     5p73  5.73 2.25  1   1  4  {vdd source_top}
+    resistors Rdb1   0p35  0.35 6.1   1   1  1  {vdd bias1_top}
+    resistors Rdb2   0p35  0.35 6.1   1   1  1  {vdd bias2_top}
+    resistors Rdbc   0p35  0.35 6.1   1   1  1  {vdd cascode_top}
+    resistors Rsrt   0p35  0.35 6.1   1   1  1  {vdd sink_ref_top}
+    resistors Rsr    0p35  0.35 6.1   1   1  1  {sink_ref_bottom vss}
+
+    capacitor Cf     mim   11   11    1   1  4  {fb in}
+    capacitor Cpz    mim   11   11    1   1  32 {csa_out cpz}
+    capacitor Ct     mim   7    7     1   1  1  {inj in}
 }
 
 # List ports in the order of cells/scarf_core.spice, then inner nets that benches read
@@ -57,7 +80,7 @@ set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
 set probes {xpz.vref xcsa.fold xcsa.vbp1}
 
 # Stack rows from the bottom up
-set row_order {loads filters resistors sink nwell replica feedback input capacitor}
+set row_order {load1 load2 load3 load4 load5 filters resistors cascode sink nwell replica feedback input capacitor}
 
 # Set spacings in um
 set row_gap 2.0
@@ -294,7 +317,8 @@ proc mos {row name model w l nf m nets x y {guard 1}} {
 }
 
 # Fingers of one device in rows, split in two mirrored halves with a dummy at each end of
-# each half. The centre row holds a reference finger between the halves, flanked by dummies.
+# each half. The centre row holds a reference finger between the halves, flanked by dummies,
+# with its own source.
 # Every row is one device to the generator in a tap ring of its own, so that no diffusion
 # lies far from a tap.
 proc finger_array {row model w l fingers rows nets reference x y} {
@@ -341,20 +365,22 @@ proc finger_array {row model w l fingers rows nets reference x y} {
         set ring_x2 [expr {$right_end + 1.4}]
         set top [lindex $right_outline 3]
 
-        # strap the sources across the whole row, the drains on each half
-        hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {$ring_x2 + 0.9}] 0.36
+        # strap the sources and drains of each half out to its own risers
         foreach origin [list $left_origin $right_origin] side {left right} {
             set ox [lindex $origin 0]
             set drains {}
+            set sources {}
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [lindex $strips [expr {$side eq "left" ? $k : $nf - $k}]]
                 set xk [expr {$ox + ($k - $nf / 2.0) * $pitch}]
-                if {$net eq $source} {via1 $xk $ys} else {via1 $xk $yd; lappend drains $xk}
+                if {$net eq $source} {via1 $xk $ys; lappend sources $xk} else {via1 $xk $yd; lappend drains $xk}
             }
             if {$side eq "left"} {
+                hwire metal2 $ys [expr {$ring_x1 - 0.9}] [expr {[lindex $sources end] + 0.13}] 0.36
                 hwire metal2 $yd [lindex $drains 0] $xd_left 0.36
                 via2 $xd_left $yd
             } else {
+                hwire metal2 $ys [expr {[lindex $sources 0] - 0.13}] [expr {$ring_x2 + 0.9}] 0.36
                 hwire metal2 $yd $xd_right [lindex $drains end] 0.36
                 via2 $xd_right $yd
             }
@@ -388,6 +414,9 @@ proc finger_array {row model w l fingers rows nets reference x y} {
             foreach k {2 3} {via1 [expr {$ox + ($k - 1.5) * $rp}] $yd}
             set x2 [expr {$ox + $rp}]
             set x0 [expr {$ox - $rp}]
+            hwire metal2 $ys [expr {$ox - 1.5 * $rp - 0.13}] [expr {$ox - 0.5 * $rp + 0.13}] 0.36
+            via2 $x0 $ys
+            pin $row $ref_source $x0 $ys
             set start [expr {$ref_gate eq $ref_drain ? $ox - 0.13 : $ox + 0.5 * $rp - 0.13}]
             hwire metal2 $yd $start [expr {$ox + 1.5 * $rp + 0.13}] 0.36
             via2 $x2 $yd
