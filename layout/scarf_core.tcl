@@ -79,6 +79,11 @@ set devices {
 set ports {in csa_out fb sum inj vbn_csa vbnc_csa vbn_pz vbnc_pz vdd vss}
 set probes {xpz.vref xcsa.fold xcsa.vbp1}
 
+# Guard nets with a supply wire on each side. A wire that follows vdd beside a summing node
+# puts a supply step on the charge that the chain measures, and at ff_cold every 10 fF that
+# the source gate vbp1 has to anything but vdd moves out by about 0.3 mV for a 10 mV step.
+set shielded {in vss sum vss xcsa.vbp1 vdd}
+
 # Stack rows from the bottom up
 set row_order {load1 load2 load3 load4 load5 filters resistors cascode sink nwell replica feedback input capacitor}
 
@@ -677,22 +682,55 @@ proc capacitor {row name w l nets x y} {
     return [lindex $outline 2]
 }
 
+# Sort nets with vdd beside vss, so that no signal wire runs along the supply
+proc supplies_first {nets} {
+    set order {}
+    foreach supply {vdd vss} {
+        if {$supply in $nets} {lappend order $supply}
+    }
+    foreach net [lsort $nets] {
+        if {$net ni {vdd vss}} {lappend order $net}
+    }
+    return $order
+}
+
+# Put a shield on each side of the guarded nets in a list of wires
+proc with_shields {nets} {
+    global shielded
+    set order {}
+    foreach net $nets {
+        if {[dict exists $shielded $net]} {
+            set shield shield/[dict get $shielded $net]
+            lappend order $shield $net $shield
+        } else {
+            lappend order $net
+        }
+    }
+    return $order
+}
+
 # Assign the channel above a row one metal 4 track for each net of its pins
 proc channel_tracks {row base} {
-    global pins track_pitch tracks
+    global pins track_pitch tracks shields
     set nets {}
     foreach pin $pins {
         if {[lindex $pin 0] eq $row && [lindex $pin 1] ni $nets} {lappend nets [lindex $pin 1]}
     }
     set k 0
-    foreach net [lsort $nets] {
-        set tracks($row,$net) [expr {$base + 0.45 + $k * $track_pitch}]
+    foreach net [with_shields [supplies_first $nets]] {
+        set y [expr {$base + 0.45 + $k * $track_pitch}]
+        if {[string match shield/* $net]} {
+            lappend shields [list [string range $net 7 end] $y]
+        } else {
+            set tracks($row,$net) $y
+        }
         incr k
     }
     return [expr {$base + $k * $track_pitch + 0.45}]
 }
 
 # Draw the rows from the bottom up
+set shields {}
 set rows_drawn {}
 set y 0
 set right 0
@@ -742,17 +780,25 @@ foreach key [array names seen] {
     lappend rows_of($net) $row
 }
 foreach exit $exits {lappend rows_of([lindex $exit 0]) capacitor}
-foreach net [lsort [array names rows_of]] {
+foreach net [lreverse [supplies_first [array names rows_of]]] {
     if {[llength [lsort -unique $rows_of($net)]] > 1 || $net in $ports || $net in $probes} {
         lappend spine_nets $net
     }
 }
-set k 0
-foreach net $spine_nets {
-    set spine($net) [expr {$right + 2.0 + $k * $spine_pitch}]
-    set low($net) 1e9
-    set high($net) -1e9
-    incr k
+set slots [with_shields $spine_nets]
+set shield_spines {}
+for {set k 0} {$k < [llength $slots]} {incr k} {
+    set net [lindex $slots $k]
+    set x [expr {$right + 2.0 + $k * $spine_pitch}]
+    if {[string match shield/* $net]} {
+        set guarded [lindex $slots [expr {$k + 1}]]
+        if {![dict exists $shielded $guarded]} {set guarded [lindex $slots [expr {$k - 1}]]}
+        lappend shield_spines [list $x $guarded [string range $net 7 end]]
+    } else {
+        set spine($net) $x
+        set low($net) 1e9
+        set high($net) -1e9
+    }
 }
 
 # Run risers from the pins to their tracks, and tracks along the channel to the spines
@@ -792,8 +838,33 @@ foreach exit $exits {
     set low($net) [expr {min($low($net), $y)}]
     set high($net) [expr {max($high($net), $y)}]
 }
+
+# Run shield tracks to their supply's spine
+foreach shield $shields {
+    lassign $shield supply y
+    hwire metal4 $y 0 [expr {$spine($supply) + 0.2}] 0.4
+    via3 $spine($supply) $y
+    set low($supply) [expr {min($low($supply), $y)}]
+    set high($supply) [expr {max($high($supply), $y)}]
+}
 foreach net $spine_nets {
     vwire metal3 $spine($net) [expr {$low($net) - 1.0}] [expr {$high($net) + 0.3}] 0.6
+}
+
+# Tie shield spines to every wire of their supply that they cross
+foreach shield $shield_spines {
+    lassign $shield x net supply
+    set y1 [expr {$low($net) - 1.0}]
+    set y2 [expr {$high($net) + 0.3}]
+    vwire metal3 $x $y1 $y2 0.6
+    set crossings {}
+    foreach track $shields {
+        if {[lindex $track 0] eq $supply} {lappend crossings [lindex $track 1]}
+    }
+    foreach key [array names tracks *,$supply] {lappend crossings $tracks($key)}
+    foreach y $crossings {
+        if {$y > $y1 + 0.3 && $y < $y2 - 0.3 && $x < $spine($supply)} {via3 $x $y}
+    }
 }
 
 # Label the ports in the schematic's order, then the probed inner nets
