@@ -150,12 +150,15 @@ series. Start-up now settles within 145 us.
 Extracted core too slow to simulate
 -----------------------------------
 
-Extracted finger by finger, the core holds close to 900 transistors, and one ``chain`` run at tt
-took 214 s against 16 s on the schematic. The core is now signed off on its own extraction
-(``make layout``), in which Magic merges parallel fingers into one instance that carries
-their count as ``m`` and ``mult``, so each device keeps the mismatch of its whole area.
-``chain`` at tt now takes 27 s, and ``offset`` with its 30 samples 130 s on two cores
-against 79 s for the schematic.
+Extracted finger by finger, the first core held close to 900 transistors, and one ``chain``
+run at tt took 214 s against 16 s on the schematic. With the cascoded input device the core
+holds 1376, and ngspice alone takes 507 s for ``chain`` at tt against 15 s on the schematic.
+The core is now signed off on its own extraction (``make layout``), in which Magic merges
+parallel fingers into one instance that carries their count as ``m`` and ``mult``, so each
+device keeps the mismatch of its whole area. The merged core holds 43 transistors, and
+ngspice takes 21 s for the same run. ``signoff sim`` adds about 35 s once, to extract the
+core again and compare the netlist with the schematic. ``offset`` with its 30 samples takes
+189 s on two cores against 79 s for the first schematic.
 
 Junction areas multiplied in the merged netlist
 -----------------------------------------------
@@ -174,8 +177,8 @@ The kit's models shift with width, so ``vref`` fell by 10 mV at tt and, at ss_co
 leakage drawn out of ``in``, ``csa_out`` was still swinging by 0.7 mV with a 20 us period
 at the end of the 250 us start-up record. Every device is now drawn with the schematic's
 finger width, except the 200 um output sink, which is folded into fingers of the bias
-tree's 10 um unit. ``vref`` then matches the schematic to 0.1 mV and start-up settles in
-152 to 159 us at ss_cold.
+tree's 10 um unit. ``vref`` then matched the schematic to 0.1 mV and start-up of that core
+settled in 152 to 159 us at ss_cold.
 
 Floating dummy capacitor units
 ------------------------------

@@ -110,13 +110,14 @@ of your choice) and run `make layout`. The nets of a device must agree with the 
 or LVS in `signoff run signoff/scarf_core.toml` fails. Fingers keep the schematic's width
 where they can, because the kit's models shift with width.
 
-The rows are, from the bottom: load capacitor, gate filters, filter resistors, output sink
-and NMOS bias legs, n-well (PMOS source with its reference finger at the centre, cascode
-and PMOS bias legs), replica and start-up devices, Mf with its copies, the input device M1
-with the `vref` finger at its centre, and the capacitor array with Cf at its centre and
-Ctest beside it. Each row's nets rise on metal 3 to metal 4 tracks above the row, and nets
-that leave their row run on metal 3 lines at the right, where the ports and the probed inner
-nets (`xpz.vref`, `xcsa.fold`, `xcsa.vbp1`) are labelled.
+The rows are, from the bottom: the two halves of the load capacitor, the gate filter
+capacitors, the resistors, the input cascode with the cascode and sink filter capacitors,
+the output sink and NMOS bias legs, the n-well row (PMOS source with its reference finger at
+the centre, folded cascode and PMOS bias legs), the replica and start-up devices, Mf with
+its copies, the input device M1 with the `vref` finger at its centre, and the capacitor
+array with Cf at its centre and Ctest beside it. Each row's nets rise on metal 3 to metal 4
+tracks above the row, and nets that leave their row run on metal 3 lines at the right, where
+the ports and the probed inner nets (`xpz.vref`, `xcsa.fold`, `xcsa.vbp1`) are labelled.
 
 The simulated netlist is the project's own extraction: capacitance only, with the parallel
 fingers of each device merged into one instance that carries their count as `m` and `mult`.
