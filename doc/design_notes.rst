@@ -209,3 +209,16 @@ before the sizes are added. Five rows of M1 in one tap ring left the middle rows
 array came within 1.34 um of the Cpz plates (capm.11), so the units stand 3 um apart. The
 generator alternates the gate contacts of short fingers between stacked rows, which the
 gate bars must follow.
+
+Supply step through the wiring of the source gate
+-------------------------------------------------
+
+The first drawing of the cascoded core gave 8.5 mV at ``out`` for the 10 mV supply step at
+ff_cold, against 5.7 mV on the schematic. Dropping the extracted capacitors of one net at a
+time from the netlist showed the cause: without those of the PMOS source gate ``vbp1`` the
+step gave 5.4 mV. ``vbp1`` is decoupled to ``vdd`` by 20 pF, and its 56 fF of wiring to
+``vss``, 14 fF to the sink gate ``vsink`` and 47 fF to the fold node made it lag the supply.
+The tracks and lines of ``vbp1`` now run between ``vdd`` wires, the supplies run beside each
+other, and ``in`` and ``sum`` run between ``vss`` wires. The step now gives 6.6 mV at
+ff_cold. What remains is 34 fF to ``vss`` under the ``vbp1`` wires, and 57 fF to the fold
+node and the source's degenerated top inside the PMOS source array.

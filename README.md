@@ -118,6 +118,8 @@ its copies, the input device M1 with the `vref` finger at its centre, and the ca
 array with Cf at its centre and Ctest beside it. Each row's nets rise on metal 3 to metal 4
 tracks above the row, and nets that leave their row run on metal 3 lines at the right, where
 the ports and the probed inner nets (`xpz.vref`, `xcsa.fold`, `xcsa.vbp1`) are labelled.
+The nets in the script's `shielded` list (`in`, `sum` and the source gate `xcsa.vbp1`) run
+between supply wires.
 
 The simulated netlist is the project's own extraction: capacitance only, with the parallel
 fingers of each device merged into one instance that carries their count as `m` and `mult`.
