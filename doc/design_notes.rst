@@ -152,12 +152,12 @@ Extracted core too slow to simulate
 
 Extracted finger by finger, the first core held close to 900 transistors, and one ``chain``
 run at tt took 214 s against 16 s on the schematic. With the cascoded input device the core
-holds 1376, and ngspice alone takes 507 s for ``chain`` at tt against 15 s on the schematic.
+holds 1376, and ngspice alone takes 507 s for ``chain`` at tt.
 The core is now signed off on its own extraction (``make layout``), in which Magic merges
 parallel fingers into one instance that carries their count as ``m`` and ``mult``, so each
 device keeps the mismatch of its whole area. The merged core holds 43 transistors, and
-ngspice takes 21 s for the same run. ``signoff sim`` adds about 35 s once, to extract the
-core again and compare the netlist with the schematic. ``offset`` with its 30 samples takes
+ngspice takes 28 s for the same run against 16 s on the schematic. ``signoff sim`` adds 15
+to 35 s once, to extract the core again and compare the netlist with the schematic. ``offset`` with its 30 samples takes
 189 s on two cores against 79 s for the first schematic.
 
 Junction areas multiplied in the merged netlist
