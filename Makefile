@@ -24,8 +24,8 @@ layout:
 	@test -s build/layout/scarf_core.gds || { grep -i error build/layout/draw.log; exit 1; }
 	@echo "== extracting scarf_core (log in build/layout/extract.log)"
 	cd build/layout && $(MAGIC) ../../layout/scarf_core_extract.tcl > extract.log 2>&1
-	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice \
-		build/layout/scarf_core_fingers.spice cells/scarf_core.spice build/layout/scarf_core.spice
+	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice build/layout/scarf_core_fingers.spice \
+		build/layout/scarf_core.spice cells/scarf_core.spice cells/scarf_csa.spice cells/scarf_pz.spice
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
 
 # Record the sweep even when rows fail there, then report the verdict.

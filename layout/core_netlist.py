@@ -34,6 +34,21 @@ def number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
+# Mismatch width of each schematic MOSFET (width times mult), by model, length and total width
+def schematic_widths(paths):
+    widths = collections.defaultdict(set)
+    for path in paths:
+        for line in read_lines(path):
+            if line[0] not in "Xx":
+                continue
+            _, _, model, values = parse_device(line)
+            if MOSFET.match(model):
+                w, l = number(values["w"]), number(values["l"])
+                copies, mult = number(values.get("m", "1")), number(values.get("mult", "1"))
+                widths[model, round(l, 4), round(w * copies, 3)].add(round(w * mult, 3))
+    return widths
+
+
 def group_key(nodes, model, values):
     drain, gate, source, body = nodes
     return (model, tuple(sorted((drain, source))), gate, body, values["w"], values["l"])
@@ -61,7 +76,7 @@ def node_name(node):
     return node.replace("#", "").replace("/", "_")
 
 
-def convert(merged, fingers, ports):
+def convert(merged, fingers, ports, widths):
     totals, counts = finger_totals(fingers)
     out, nodes_on_devices, capacitors = [], set(), []
     for line in merged:
@@ -89,8 +104,15 @@ def convert(merged, fingers, ports):
             else:
                 values.update(ad=f"{totals[key][drain, 'a'] / copies:.6g}", pd=f"{totals[key][drain, 'p'] / copies:.6g}")
                 values.update(**{"as": f"{totals[key][source, 'a'] / copies:.6g}"}, ps=f"{totals[key][source, 'p'] / copies:.6g}")
+            # The merged device draws the mismatch of the schematic device that it stands for.
+            # Fingers that stand for separate schematic devices draw it as one wide device.
+            finger = number(values["w"])
+            found = widths.get((model, round(number(values["l"]), 4), round(finger * copies, 3)), set())
+            mult = next(iter(found)) / finger if len(found) == 1 else copies
             if copies > 1:
-                values.update(m=str(copies), mult=str(copies))
+                values["m"] = str(copies)
+            if abs(mult - 1) > 1e-6:
+                values["mult"] = f"{mult:.6g}"
         words = [name, *nodes, model, *(f"{key}={value}" for key, value in values.items())]
         out.append(" ".join(words))
 
@@ -105,14 +127,14 @@ def main():
     parser = argparse.ArgumentParser(description="merge Magic's extracted core into the netlist that is simulated")
     parser.add_argument("merged")
     parser.add_argument("fingers")
-    parser.add_argument("schematic")
     parser.add_argument("output")
+    parser.add_argument("schematic", nargs="+", help="the core's schematic files, the top cell's first")
     args = parser.parse_args()
 
-    with open(args.schematic) as schematic:
+    with open(args.schematic[0]) as schematic:
         head = next(line for line in schematic if line.lower().startswith(".subckt"))
     name, *ports = head.split()[1:]
-    body = convert(read_lines(args.merged), read_lines(args.fingers), ports)
+    body = convert(read_lines(args.merged), read_lines(args.fingers), ports, schematic_widths(args.schematic))
     missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in body)]
     if missing:
         sys.exit(f"the extraction has no net for the ports {' '.join(missing)}")

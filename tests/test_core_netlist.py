@@ -52,7 +52,7 @@ class CoreNetlistTest(unittest.TestCase):
 
     def convert(self, merged):
         (self.folder / "merged.spice").write_text(merged)
-        files = [self.folder / name for name in ("merged.spice", "fingers.spice", "schematic.spice", "out.spice")]
+        files = [self.folder / name for name in ("merged.spice", "fingers.spice", "out.spice", "schematic.spice")]
         return script_runner.run_script(SCRIPT, *files)
 
     def test_merged_device(self):
@@ -62,11 +62,19 @@ class CoreNetlistTest(unittest.TestCase):
         lines = (self.folder / "out.spice").read_text().splitlines()
         self.assertIn(".subckt scarf_core in out vdd vss", lines)
         device = next(line for line in lines if line.startswith("X0 "))
-        self.assertIn(" m=3 mult=3", device)
+        self.assertTrue(device.endswith(" m=3 mult=3"), device)
         self.assertIn(" ad=1 ", device)
         self.assertIn(" as=1 ", device)
         self.assertIn(" pd=4 ", device)
         self.assertIn(" ps=3", device)
+
+    def test_shared_draw_kept(self):
+        progress("copies that share one mismatch draw in the schematic keep sharing it")
+        (self.folder / "schematic.spice").write_text(SCHEMATIC.replace(" mult=3", ""))
+        self.assertEqual(self.convert(MERGED).returncode, 0)
+        device = next(line for line in (self.folder / "out.spice").read_text().splitlines() if line.startswith("X0 "))
+        self.assertIn(" m=3", device)
+        self.assertNotIn("mult", device)
 
     def test_names_and_loose_metal(self):
         progress("Magic's node names lose their hash, and metal held by no device gets a leak")
