@@ -154,11 +154,20 @@ Extracted finger by finger, the first core held close to 900 transistors, and on
 run at tt took 214 s against 16 s on the schematic. With the cascoded input device the core
 holds 1376, and ngspice alone takes 507 s for ``chain`` at tt.
 The core is now signed off on its own extraction (``make layout``), in which Magic merges
-parallel fingers into one instance that carries their count as ``m`` and ``mult``, so each
-device keeps the mismatch of its whole area. The merged core holds 43 transistors, and
-ngspice takes 28 s for the same run against 16 s on the schematic. ``signoff sim`` adds 15
-to 35 s once, to extract the core again and compare the netlist with the schematic. ``offset`` with its 30 samples takes
-189 s on two cores against 79 s for the first schematic.
+parallel fingers into one instance that carries their count as ``m``. Its ``mult`` is set so
+that it draws the mismatch of the schematic device that it stands for: the 900 fingers of
+M1 carry ``mult=900``, the 200 um sink folded into 20 fingers ``mult=20``, and the folded
+cascode, whose 20 copies share one draw in the schematic, none. The merged core holds 43
+transistors, and ngspice takes 28 s for the same run against 16 s on the schematic.
+``signoff sim`` adds 15 to 35 s once, to extract the core again and compare the netlist with
+the schematic. ``offset`` with its 30 samples takes 190 to 203 s on two cores against 96 s
+on the schematic.
+
+The ``offset`` spread came out at 0.64 fC on the extracted core against 0.38 fC on the
+schematic. The kit draws mismatch in the order of the netlist, and the extracted core holds
+other devices in another order, so the shaper and the discriminator draw other values. One
+extra dummy device ahead of the others moves the schematic's own spread to 0.51 fC, so 30
+samples do not resolve the difference.
 
 Junction areas multiplied in the merged netlist
 -----------------------------------------------
