@@ -122,5 +122,6 @@ The nets in the script's `shielded` list (`in`, `sum` and the source gate `xcsa.
 between supply wires.
 
 The simulated netlist is the project's own extraction: capacitance only, with the parallel
-fingers of each device merged into one instance that carries their count as `m` and `mult`.
-`signoff` checks that it matches the schematic and holds Magic's capacitance.
+fingers of each device merged into one instance that carries their count as `m`, and the
+`mult` that gives it the mismatch of the schematic device it stands for. `signoff` checks
+that it matches the schematic and holds Magic's capacitance.
