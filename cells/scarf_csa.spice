@@ -75,7 +75,7 @@ xmcd cascode_feed cascode_feed shift vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.
 xrshift shift vss vss sky130_fd_pr__res_high_po_0p35 l=16
 
 * input cascode gate filter
-xrbc cascode_feed vcascode vss sky130_fd_pr__res_high_po_0p35 l=100
+xrbc cascode_feed vcascode vss sky130_fd_pr__res_high_po_0p35 l=1000
 xcbc vss vcascode vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * feedback capacitor

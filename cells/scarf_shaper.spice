@@ -2,45 +2,78 @@
 .subckt scarf_shaper sum out fb vbn vbnc vdd vss
 
 * input device
-* 80 fingers of the CSA finger at its 2 uA, so sum sits at the CSA input level
-xms1 mirror sum vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=80 mult=80 ad=0.7 as=0.7 pd=5.28 ps=5.28
+* 124 fingers of the CSA finger at its 2 uA, so sum sits at the CSA input level
+xms1 drain1 sum vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=124 mult=124 ad=0.7 as=0.7 pd=5.28 ps=5.28
+
+* input cascode
+* 8 uA a finger holds drain1 near 0.16 V, one Vgs under vcas, and leaves the cascode 0.14 V at ss_cold
+xmsc mirror vcas drain1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 mult=30 ad=0.7 as=0.7 pd=5.28 ps=5.28
+
+* cascode gate filter
+* vbnc is referenced to vss, so no node that follows vdd reaches sum through the input device
+xrcas vbnc vcas vss sky130_fd_pr__res_high_po_0p35 l=1000
+xccas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pmos mirror, 1:1
-* 10 uA per finger (1 uA/sq) keeps the diode gate 0.35 V above vss at ss_cold
-xmpd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 ad=0.7 as=0.7 pd=5.28 ps=5.28
-xmpm stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 ad=0.7 as=0.7 pd=5.28 ps=5.28
+xmpd mirror mirror srcd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=23 mult=23 ad=0.7 as=0.7 pd=5.28 ps=5.28
+xmpm stage1 mirror srcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=23 mult=23 ad=0.7 as=0.7 pd=5.28 ps=5.28
+* about 0.06 V of degeneration, all that the cascode leaves at ss_cold, takes a third off the mirror's noise power
+xrpd vdd srcd vss sky130_fd_pr__res_high_po_5p73 l=3
+xrpm vdd srcm vss sky130_fd_pr__res_high_po_5p73 l=3
 
 * first stage sink
-* 16 bias units, which set 160 uA in xms1 through the mirror
-xmn1c stage1 vbnc sink1 vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xmn1s sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* 1.5 kohm drops about 0.35 V, which brings the sink's noise power to a tenth of the input device's
+xmn1s stage1 vsink sink1 vss sky130_fd_pr__nfet_01v8 w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
+xrd sink1 vss vss sky130_fd_pr__res_high_po_5p73 l=25
+
+* pmos reference
+xmru pref vbnc refs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrl refs vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one bias unit at 0.8 uA/sq keeps pref 0.35 V above vss at ss_cold
+xmpr pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos gate filter
+* The output load mirrors pgate 14 times, so the reference noise is filtered near 25 kHz.
+xrpg pref pgate vss sky130_fd_pr__res_high_po_0p35 l=1000
+xcpg vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* sink reference
+* one bias unit into a 25th of the sink, so the sink and the input device carry 240 uA
+xmps vref_sink pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr vref_sink vref_sink sinkr vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
+* narrower than xrd to save area, its length set on the simulated current
+xrdr sinkr vss vss sky130_fd_pr__res_high_po_1p41 l=154
+
+* sink gate filter
+xrsf vref_sink vsink vss sky130_fd_pr__res_high_po_0p35 l=1000
+xcsf vss vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output stage
-* pmos common source at 0.3 uA/sq, so stage1 stays near 0.45 V at ss_cold
-* 300 uA puts the output pole above the loop crossover with 2 pF and the discriminator
-xmo out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=100 ad=0.7 as=0.7 pd=5.28 ps=5.28
-* sink without cascode, for a baseline down to 0.3 V
-xmno out vbn_out vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
-
-* output sink gate filter
-* The output sink has its own gate line, because out couples through its Cgd onto a shared
-* vbn and moves the first stage sink, which closes a positive loop around the second stage.
-xrno vbn vbn_out vss sky130_fd_pr__res_high_po_0p35 l=200
-xcno vbn_out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* nmos common source at 7 uA a finger, so stage1 sits near 0.7 V and leaves the sink room for degeneration
+xmo out stage1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 mult=20 ad=0.7 as=0.7 pd=5.28 ps=5.28
+* The load is a current source on a vdd-referenced gate, because a pmos common source with its gate
+* held by the Miller capacitor follows every vdd step into out. 140 uA drives the rising edge of 100 fC.
+xmpo out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=42 mult=42 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-xcc out comp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrz comp stage1 vss sky130_fd_pr__res_high_po_1p41 l=1
+* 1.2 pF holds the loop gain at 2 MHz above 10 at ss_hot
+xcc out comp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+* about 0.5 kohm, a little above 1/gm of xmo, for 71 to 76 degrees of margin
+xrz comp stage1 vss sky130_fd_pr__res_high_po_1p41 l=2
 
 * t-network
 * fb is tied to out one level up, and only the loop-gain probe opens it
-* Rs = 65 kohm and Cs = 0.28 pF, sized on the whole chain for 78 ns and 8 mV/fC at tt
-xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=65
-xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=65
-xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+* Rs near 67 kohm and Cs near 0.34 pF, sized on the whole chain for 79 ns and 8 mV/fC at tt
+xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=62
+xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=62
+xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
-* baseline resistor
-* 5 Rs to vdd pulls the baseline about 0.2 V under sum, for headroom at ss_cold
-xrb vdd tee vss sky130_fd_pr__res_high_po_0p35 l=325
+* baseline pull-up
+* A pmos diode to vss stands about 0.6 V above tee, and a resistor from it pulls the baseline
+* 0.2 V under sum. The level comes from a current, so a vdd step does not reach out.
+xmpx pullup pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdx vss vss pullup pullup sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpu vss pullup vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrb pullup tee vss sky130_fd_pr__res_high_po_0p35 l=190
 .ends scarf_shaper
