@@ -58,7 +58,7 @@ xmpo out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=42 mult=42 ad=1.16 as=1
 * miller compensation
 * 1.2 pF holds the loop gain at 2 MHz above 10 at ss_hot
 xcc out comp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-* about 0.5 kohm, a little above 1/gm of xmo, for 71 to 76 degrees of margin
+* 0.74 kohm, about twice 1/gm of xmo, for 71 to 76 degrees of margin
 xrz comp stage1 vss sky130_fd_pr__res_high_po_1p41 l=2
 
 * t-network
@@ -70,7 +70,7 @@ xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
 * baseline pull-up
-* A pmos diode to vss stands about 0.6 V above tee, and a resistor from it pulls the baseline
+* A pmos diode to vss stands about 0.55 V above tee, and a resistor from it pulls the baseline
 * 0.2 V under sum. The level comes from a current, so a vdd step does not reach out.
 xmpx pullup pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdx vss vss pullup pullup sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -40,17 +40,19 @@ Positive loop through a shared bias line
 The shaper's pulse changed from 8.1 to 8.7 mV/fC and its peaking from 78 to 92 ns when
 the bench bias was replaced by the bias tree. The output sink coupled ``out`` through its
 Cgd onto the high-impedance ``vbn`` line, which also set the first-stage sink, so a
-second loop around the output stage had positive gain. The output sink now has its own
-200 kohm and 1.25 pF gate filter.
+second loop around the output stage had positive gain. The output sink got its own
+200 kohm and 1.25 pF gate filter. The second pass replaced the output sink by a PMOS
+load on its own filtered gate (see "Supply step through the shaper output stage").
 
 Shaper phase margin of 47 degrees
 ---------------------------------
 
 With 1 pF of Miller capacitance the shaper loop crossed over at 92 MHz with 47 degrees,
-and the pulse depended on the output stage current. The output stage now runs at
-300 uA and the Miller capacitor is 1.5 pF, which gave 74 degrees at tt. After the load
-capacitor change below, the margin is 107 to 115 degrees over the corners. The loop gain
-comes from ``shaper_loop`` by double injection at the output.
+and the pulse depended on the output stage current. The output stage was set to
+300 uA and the Miller capacitor to 1.5 pF, which gave 74 degrees at tt. After the load
+capacitor change below, the margin was 107 to 115 degrees over the corners. The loop gain
+comes from ``shaper_loop`` by double injection at the output. The second pass below
+trades most of that margin for loop gain.
 
 Shaper output polarity
 ----------------------
@@ -59,7 +61,8 @@ A shaper made of the CSA cell followed by a second inverting stage does not inve
 its T-network would close a positive loop. A source follower after the CSA cell cannot
 reach the 1.2 V that 100 fC needs at ss_cold. The first stage is therefore the scaled
 CSA input device with a 1:1 PMOS mirror, which does not invert, followed by an inverting
-PMOS common-source stage with Miller compensation.
+common-source stage with Miller compensation. That stage was a PMOS in the first cut and
+is an NMOS with a PMOS current-source load since the second pass.
 
 Bias noise in the 10 kHz to 1 MHz band
 --------------------------------------
@@ -256,3 +259,137 @@ gate, and ``out`` never settled within 8 mV in 250 us (``startup`` at ss_cold). 
 device is now twenty times Mf, which moves the release point to about 80 mV above ``vref``.
 Start-up settles within 136 us at every process corner at -40 C and 1.62 V.
 
+Shaper loop gain and noise bandwidth
+------------------------------------
+
+The shaper's loop gain at 2 MHz, with the real Cpz and Rx on its summing node, was 5.8 at
+ss_hot, and the row asks for 10. A Miller capacitor of half the area gave 12.3 at tt and
+9.7 at ss_hot, but the shaper's noise at ss_hot rose from 387 to 432 e once Rs and Cs
+were sized again for 78.5 ns. The noise gain of the shaper's input stage does not fall
+with frequency as the signal does. Above about 20 MHz it flattens near 1 + Cgs/Cs, about 4,
+and 43 % of the input device's noise power at ``out`` lay between 12 and 100 MHz
+(``.noise`` at ss_hot). Any loop bandwidth bought with a smaller Miller capacitor
+therefore shows up as noise.
+
+The loop gain now comes mostly from the input device, which carries 240 uA instead of
+160 uA, and from a Miller capacitor of 1.2 pF instead of 1.5 pF. Its series resistor went
+from 0.5 to 0.74 kohm, which holds 71 to 76 degrees of margin. With the intermediate PMOS
+output stage, 1.2 kohm raised the margin by 8 to 12 degrees and took about 13 e off the
+shaper's noise, because less margin means a noise peak near the crossover. There,
+2.4 kohm left only 47 degrees at ss_cold.
+
+Filter capacitors wired as diodes
+---------------------------------
+
+The first netlist of the reworked shaper gave the sink's gate filter resistor 150 e and
+the pull-up's current source 103 e at ss_hot. Its nfet capacitors had their drain on the
+filtered node and their gate on ``vss``, so each was a junction of a few femtofarads and
+no filter. The gate is now on the filtered node and the channel on ``vss``, as in the
+CSA's ``xcvbn``.
+
+Noise of a current-source pull-up
+---------------------------------
+
+A PMOS current source of 3.3 uA into the T-network's centre node, behind 150 kohm and
+6.8 pF to ``vss``, gave about 72 e at ss_hot. Its resistor gave 38 e, the filter resistor
+on its gate 33 e, the 1/f noise of the reference unit 42 e and the device itself 28 e.
+The resistor to ``vdd`` had given 29 e. A current injected at the centre node reaches
+``out`` through Rs at every frequency below the shaping band, so its low-frequency noise
+counts in full. A transistor source at 0.2 V of overdrive is also noisier than a resistor
+that drops 1.2 V. The baseline resistor now hangs from a level about 0.55 V above the
+centre node, set by a PMOS diode to ``vss`` that a 6.7 uA current source feeds. The level
+follows no supply, and the resistor gives 34 e.
+
+Supply step through the shaper output stage
+-------------------------------------------
+
+With the input cascode and the new pull-up in place, the shaper's share of the 10 mV
+supply step was still 3.3 mV at tt, a spike on each edge that settled within 50 ns. A
+PMOS common-source stage with the Miller capacitor from its drain to its gate acts as a
+diode from ``vdd`` above the loop bandwidth, so ``out`` followed the step until the loop
+caught up. The output stage is now an NMOS common source with a PMOS current-source load
+on the filtered ``vdd``-referenced gate, and at high frequency the Miller capacitor ties
+``out`` to ``vss`` instead. The first stage's output moved up to about 0.7 V, which left
+room for 0.35 V of degeneration in the first-stage sink.
+
+The share is measured with a private copy of the ``supply_step`` deck in which the CSA,
+the pole-zero network and the bias tree run on a separate quiet supply. The same deck
+gives 2.4 to 5.0 mV for the first cut's shaper, in line with the figures that led to the
+fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut
+     - Second pass
+   * - tt
+     - 4.7 mV
+     - 0.70 mV
+   * - ss_hot
+     - 5.0 mV
+     - 0.71 mV
+   * - ss_cold
+     - 4.6 mV
+     - 0.91 mV
+   * - ff_cold
+     - 5.0 mV
+     - 0.74 mV
+
+Degeneration against the cascode headroom
+-----------------------------------------
+
+At ss_cold the PMOS mirror's diode sits only 0.38 V above ``vss``, and the input cascode
+needs some drain-source voltage above ``drain1``. About 0.1 V of mirror degeneration left
+the cascode 0.07 V. The mirror now drops about 0.06 V, and the cascode runs 30 fingers at
+8 uA instead of one finger per input finger, so ``drain1`` sits near 0.16 V and the
+cascode keeps 0.14 V at ss_cold. A longer mirror (L = 1 um) bought no noise for the same
+headroom and cost 7 degrees of margin.
+
+Shaper noise above its share
+----------------------------
+
+The shaper's devices give 290 e in quadrature at ss_hot against a share of about 200 e.
+The input device alone gives 206 e, its mirror and degeneration 134 e, the two Rs 109 e,
+the first-stage sink 63 e and the output stage 63 e. The input device's term falls only
+with its current, because more fingers at the same current raise the noise gain above
+20 MHz about as much as they lower the white noise (100 and 160 fingers at 240 uA gave
+292 and 301 e). With Rs, the output stage and the small terms unchanged, 200 e needs the
+first stage's three devices at about 145 e, which is roughly three times its present
+current. The attempts below come from the ``noise`` bench at ss_hot and ``shaper_loop``
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Loop gain at ss_hot
+     - Shaper noise
+     - Outcome
+   * - First cut
+     - 5.8
+     - 387 e
+     - loop gain short
+   * - Miller capacitor halved, Rs and Cs sized again
+     - 9.1
+     - 432 e
+     - noise up, 64 degrees
+   * - Input cascode, 220 uA input, degenerated sink, pull-up from a ``vss`` level
+     - 8.8
+     - 310 e
+     - loop gain short
+   * - Mirror degeneration, Miller capacitor 1.3 pF
+     - 11.0
+     - 311 e
+     - 58 to 66 degrees
+   * - 240 uA input, 100 uA PMOS output stage, 1.2 kohm series resistor
+     - 10.5
+     - 288 e
+     - supply share 3.3 mV
+   * - NMOS output stage with PMOS load, sink degeneration 0.35 V
+     - 11.1
+     - 290 e
+     - kept
+
+The first cut's shaper drew 0.64 mA at tt (its transistor currents at the operating
+point), and this version draws 0.65 mA. The channel takes 3.84 mW at tt in ``power``.
