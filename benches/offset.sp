@@ -29,8 +29,8 @@ meas tran vth_up find v(vth) at=t_off
 meas tran vth_down find v(vth) at=t_on
 let hysteresis_mv = (vth_up - vth_down)*1000
 
-* switching centre against the typical baseline of 0.3655 V, in fC at 8 mV/fC
-let offset_fc = ((vth_up + vth_down)/2 - 0.3655)/0.008
+* switching centre against the typical baseline of 0.4304 V, in fC at 8 mV/fC
+let offset_fc = ((vth_up + vth_down)/2 - 0.4304)/0.008
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "offset_fc = $&offset_fc"
 .endc
