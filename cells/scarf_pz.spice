@@ -74,10 +74,11 @@ xmpv vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 ad=0.81 as=0.81 pd=6.1
 xmpr vgate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up assist
-* Twenty times Mf, at the gate of Mf, carries about 100 nA while csa_out sits at vref and holds
-* calm low. Once csa_out stands about 80 mV above vref its current falls under the 10 nA
-* pull-up, calm rises, and the common gate is lifted until Cf has been discharged. Ten times
-* Mf let the assist pulse with 1 nA drawn out of in at ss_cold, where in sits on vref.
+* Twenty times Mf, at the gate of Mf, sinks the 40 to 60 nA of the pull-up with csa_out near
+* vref, which holds calm within 20 mV of csa_out. Once csa_out stands well above vref its
+* current falls under the pull-up, calm rises, and the common gate is lifted until Cf has been
+* discharged. Ten times Mf let the assist pulse with 1 nA drawn out of in at ss_cold, where in
+* sits on vref.
 xmad calm vgate csa_out vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * two 8 um devices in series, because the kit has no bin for one 16 um pfet this narrow
 xmac1 calm pbias pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

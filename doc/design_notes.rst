@@ -256,7 +256,9 @@ of ``vref``. With 1 nA drawn out of ``in`` at ss_cold, ``csa_out`` then stood on
 mV above ``vref``, where the assist's sense device (ten times Mf) was close to its
 switching point. ``calm`` rose and fell every 50 us or so, each time lifting the common
 gate, and ``out`` never settled within 8 mV in 250 us (``startup`` at ss_cold). The sense
-device is now twenty times Mf, which moves the release point to about 80 mV above ``vref``.
+device is now twenty times Mf, which keeps ``calm`` within 20 mV of ``csa_out`` against
+the pull-up. The pull-up carries 40 to 60 nA at tt, ss_cold and ff_cold in the operating
+point, not the 10 nA that its old comment gave.
 Start-up settles within 136 us at every process corner at -40 C and 1.62 V.
 
 Shaper loop gain and noise bandwidth
