@@ -59,7 +59,7 @@ set devices {
     resistors Rb2    0p35  0.35 1000  40  1  1  {bias2 vbp2}
     resistors Rl     0p35  0.35 200   8   1  1  {vdd vload}
     resistors Rsf    0p35  0.35 100   4   1  1  {sink_ref vsink}
-    resistors Rbc    0p35  0.35 100   4   1  1  {cascode_feed vcascode}
+    resistors Rbc    0p35  0.35 1000  40  1  1  {cascode_feed vcascode}
     resistors Rshift 0p35  0.35 16    1   1  1  {shift vss}
     resistors Rx     1p41  1.41 10    1   1  1  {cpz sum}
     resistors Rs     5p73  5.73 7.5   1   1  1  {sink_bottom vss}
