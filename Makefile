@@ -29,14 +29,14 @@ layout:
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
 
 # Record the sweep even when rows fail there, then report the verdict.
-crossings:
+crossings: layout
 	mkdir -p build
 	$(SIGNOFF) run sweeps/crossings.toml > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	tail -n 1 build/crossings.log
 	$(PYTHON) scripts/sweep_table.py sweeps/crossings.toml build/signoff/crossings/spec/values.csv \
 		--title "SCARF crossing results" --command "make crossings" --output doc/crossings.rst
 
-mismatch:
+mismatch: layout
 	mkdir -p build
 	$(SIGNOFF) run sweeps/mismatch.toml > build/mismatch.log 2>&1; echo $$? > build/mismatch.status
 	tail -n 1 build/mismatch.log
