@@ -480,3 +480,20 @@ The tracks and lines of ``vbp1`` now run between ``vdd`` wires, the supplies run
 other, and ``in`` and ``sum`` run between ``vss`` wires. The step now gives 6.6 mV at
 ff_cold. What remains is 34 fF to ``vss`` under the ``vbp1`` wires, and 57 fF to the fold
 node and the source's degenerated top inside the PMOS source array.
+
+Crossings and the peaking window
+--------------------------------
+
+``make crossings`` runs the shortest bench of each block on the extracted core at five
+crossings of the ranges, and ``doc/crossings.rst`` holds its table. Every row holds there
+except ``function``, which finds one bad hit at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V,
+both with R and C low. In both it is the 20 fC hit through ``inj``, which reads 15.2 and
+18.7 % under the charge its source delivered, against a 15 % tolerance. The extraction
+puts 11.6 fF from ``inj`` to ``vss``, so about 12 % of the delivered charge stays on the
+``inj`` wiring and never passes Ctest, and the chain's gain is 5 to 11 % under 8 mV/fC at
+those crossings. The hits on ``in`` all pass. The case is listed in ``signoff/pending``.
+
+The typical peaking window is derived again from the same run. The shortest peaking is
+64.1 ns at the crossing ss, -40 C, 1.62 V with R and C low (0.794 of the typical 80.7 ns on
+the extracted core), and the longest is 97.95 ns at ss_hot (1.214 of it). The typical must
+therefore lie between 75.6 and 82.4 ns, and it does.

@@ -219,3 +219,22 @@ README, unless another run is named.
        extreme factors are 0.791 and 1.214 of the typical peaking, so the typical must lie
        between 75.9 and 82.4 ns. It is 79.2 ns.
      - ``make crossings``, recorded in ``doc/crossings.rst``
+   * - 23
+     - Under a planted layout fault only nets labelled in the top cell can be probed, so a
+       deck that reads ``vref`` or the fold node would crash instead of failing a row.
+     - minor
+     - The drawn core labels ``xpz.vref``, ``xcsa.fold`` and ``xcsa.vbp1`` in its top cell,
+       and the project's extraction keeps those names, so ``pulse`` reads them on the
+       extracted core.
+     - the layout fault ``cap_column_unwired`` in ``signoff/scarf_core.toml``, caught by
+       ``lvs``
+   * - 24
+     - Extracted finger by finger, the core holds hundreds of MOSFETs where the schematic
+       has one instance each, and ``offset`` (30 runs of 84 us) and ``startup`` could push
+       CI past 30 minutes.
+     - minor
+     - The core is signed off on the project's own extraction, with the parallel fingers of
+       each device merged into one instance that carries their count as ``m`` and
+       ``mult``. One ``chain`` run at tt takes 49 s on it against 11 s on the schematic,
+       and the whole ``signoff run signoff/scarf.toml`` takes about 5 minutes on 8 cores.
+     - CI time in the README

@@ -22,6 +22,14 @@ Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_
 res_high_po. The whole channel is simulated on transistors. The core (`scarf_core`: the CSA
 with its feedback and pole-zero network) is drawn, and every bench simulates its extraction.
 
+The CSA is a folded cascode whose input device (900 fingers of 5 x 0.5 um, 1.8 mA) has an
+NMOS cascode on its drain with a `vss`-referenced gate. Its load is a pair of nfet
+inversion capacitors in series whose middle node is held to `vss`, so the CSA pole follows
+the gate oxide and a step on `vdd` does not reach `csa_out`. The shaper's input device is
+cascoded the same way, its baseline pull-up hangs from a `vss`-referenced level, and its
+output stage is an nmos common source with a current-source load. The channel draws about
+5.1 mW at tt.
+
 ## Results
 
 Figures come from the schematic (no layout is extracted yet) in one run of
@@ -67,6 +75,8 @@ everything that failed is on the pending list.
 | `make sim` | runs the `chain` bench at tt and prints its figures |
 | `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, and redraws `doc/scarf_core.png` |
 | `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
+| `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
+| `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -88,11 +98,12 @@ everything that failed is on the pending list.
 |---|---|
 | `cells/` | one subcircuit a file: `scarf_csa`, `scarf_pz`, `scarf_shaper`, `scarf_disc`, `scarf_bias`, and the levels above them, `scarf_core` and `scarf_channel` |
 | `benches/` | plain ngspice decks, one a bench, with the shared channel and loop fixtures |
-| `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown) and the test run |
-| `tests/` | tests of the measurement scripts |
+| `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown), the sweep table and the test run |
+| `sweeps/` | the crossing and mismatch configurations, which CI does not run |
+| `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `layout/` | the core's Magic drawing script, its extraction script and netlist merger, and the picture script |
-| `doc/` | the design review table, the design notes and the picture of the drawn core |
+| `doc/` | the design review table, the design notes, the crossing and mismatch results and the picture of the drawn core |
 
 The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
 which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
