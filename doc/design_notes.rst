@@ -497,3 +497,14 @@ The typical peaking window is derived again from the same run. The shortest peak
 64.1 ns at the crossing ss, -40 C, 1.62 V with R and C low (0.794 of the typical 80.7 ns on
 the extracted core), and the longest is 97.95 ns at ss_hot (1.214 of it). The typical must
 therefore lie between 75.6 and 82.4 ns, and it does.
+
+Mismatch
+--------
+
+``make mismatch`` runs 30 fixed-seed mismatch samples of ``undershoot``, ``chain`` and
+``supply_step`` at tt on the extracted core, and ``doc/mismatch.rst`` holds its table. Every
+sample holds. Undershoot stays at or below 0.045 % of the peak, every hit of ``chain``
+passes in every sample, and the supply step moves ``out`` by 0.76 to 2.27 mV with no
+trigger. Note that the merged extraction gives each device one mismatch draw with the
+``mult`` of the schematic device, so the spread of a many-finger device is that of the whole
+device, as in the schematic.

@@ -32,35 +32,56 @@ output stage is an nmos common source with a current-source load. The channel dr
 
 ## Results
 
-Figures come from the schematic (no layout is extracted yet) in one run of
-`signoff run signoff/scarf.toml` on this version (run A), read from
-`build/signoff/scarf/spec/values.csv`. ENC at tt comes from `signoff sim signoff/scarf.toml
-noise --corner tt` on the same sources (run B). The hit through `inj` in `chain` is judged
-against the charge that the step actually delivered, because Ctest follows the MIM corner. Corners are tt (1.8 V, 27 C), ss_hot
-(1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+The figures below come from one run of `signoff run signoff/scarf.toml` on this version
+(run F), read from `build/signoff/scarf/spec/values.csv`. Every bench in it simulates the
+extracted core (the project's capacitance-only extraction of the drawn `scarf_core`) with
+the schematic shaper, discriminator and bias tree. `signoff` labels each value "on the
+schematic" in its table all the same, and its notes list the shaper, discriminator and bias
+tree as simulated from their SPICE netlists. The core's own rows come from
+`signoff run signoff/scarf_core.toml` on the same version (run C). Corners are tt (1.8 V,
+27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with
+resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | 1060 e (run B) | 1131 e at ss_hot | schematic core | open |
-| Peaking time at 10 fC | 60 to 100 ns | 78.5 ns | 62.2 ns at ff_cold, 95.4 ns at ss_hot | schematic | met |
-| Charge gain | 6.8 to 9.2 mV/fC | 8.17 mV/fC | 8.06 at ss_hot, 8.69 at ss_cold | schematic | met |
-| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.03 % | 0.06 % at ss_hot | schematic | met |
-| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.19 % at ss_hot | schematic core | met on the schematic, open for the extracted core |
-| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.48 fC | tt only | schematic with mismatch | met |
-| Power at 1.8 V | at most 6 mW at tt | 3.83 mW | tt only | schematic | met |
-| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 108 and 104 degrees | 104 degrees at tt, 20 pF | schematic | met |
-| Shaper loop phase margin | at least 50 degrees | 114 degrees | 107 degrees at ss_cold | schematic | met |
-| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 137 us (tt devices) | 153 us with ss devices | schematic | met |
-| Bad hits in `chain`, tt | 0 | 0 | tt only | schematic | met |
-| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | schematic | met |
-| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 64 ns | 79 ns at ss_hot | schematic | met |
+| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 943 e at ss_hot | extracted core, run F | met |
+| Peaking time at 10 fC | 60 to 100 ns | 81.1 ns | 64.7 ns at ff_cold, 98.4 ns at ss_hot | extracted core, run F | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.23 at ss_cold | extracted core, run F | met |
+| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.14 % at ff_cold | extracted core, run F | met |
+| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.022 % at ss_cold | extracted core, run F | met |
+| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.32 fC | tt only | extracted core with mismatch, run F | met |
+| Power at 1.8 V | at most 6 mW at tt | 5.08 mW | tt only | extracted core, run F | met |
+| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 95.8 and 95.9 degrees | 95.1 degrees at ss_cold, 0 pF | extracted core, run F | met |
+| Shaper loop phase margin | at least 50 degrees | 75.4 degrees | 71.6 degrees at ss_cold | extracted core, run F | met |
+| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 129 us (tt devices) | 139 us with ss devices | extracted core, run F | met |
+| Bad hits in `chain`, tt | 0 | 0 | tt only | extracted core, run F | met |
+| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | extracted core, run F | met |
+| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 67.6 ns | 85.1 ns at ss_hot | extracted core, run F | met |
+| Supply step of 10 mV, excursion of `out` (project row) | at most 4 mV | 1.13 mV | 1.98 mV at ff_cold | extracted core, run F | met |
+| Supply step of 10 mV, triggers (project row) | 0 | 0 | 0 at every corner | extracted core, run F | met |
+| Shaper loop gain at 2 MHz (project row) | at least 10 | 16.8 | 11.4 at ss_hot | extracted core, run F | met |
+| Core loop phase margin, 0 and 20 pF | at least 50 degrees | | 95.1 to 96.8 degrees over the corners | extracted core, run C | met |
 | Model against transistors, 10 fC peak | at most 3 % | not built | | model | open |
-| Core loop phase margin, extracted core | at least 50 degrees | not drawn | | extracted core | open |
-| ENC stretch | at most 700 e rms | 1060 e (run B) | 1131 e at ss_hot | schematic core | missed (stretch) |
-| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 50.9 ns | 63.2 ns at ss_hot | schematic | missed (stretch) |
+| ENC stretch | at most 700 e rms | | 943 e at ss_hot | extracted core, run F | missed (stretch) |
+| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 53.1 ns | 67.2 ns at ss_hot | extracted core, run F | missed (stretch) |
 
 Rows marked open stand in `signoff/pending` with their reason. The time walk and the 700 e
-ENC are stretch rows, which are printed and gate nothing.
+ENC are stretch rows, which are printed and gate nothing. The hit through `inj` in `chain`
+is judged against the charge that its source delivered, because Ctest follows the MIM
+corner.
+
+At ss_hot the ENC of the extracted core is led by M1 (747 e, of which 440 e is 1/f noise),
+Rx (354 e), the shaper's input device (222 e), the PMOS source (182 e) and its four
+degeneration resistors (95 e each), from the per-device breakdown of the `noise` bench in
+run F. The first channel gave 1131 e on the schematic, with M1 at 797 e, the CSA output
+sink at 421 e and the PMOS source at 387 e.
+
+The crossings of the ranges and 30 mismatch samples run outside CI, by `make crossings`
+and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
+Every row holds at the five crossings except one hit of `chain` at two of them, where the
+hit through `inj` reads 15 to 19 % low against a 15 % tolerance, because the extracted
+wiring of `inj` holds about 12 % of the charge its source delivers. That case is listed
+in `signoff/pending`. Every mismatch sample holds.
 
 ## Running it
 
@@ -89,7 +110,7 @@ everything that failed is on the pending list.
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
 | `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
-| `out` | output | baseline 0.36 to 0.49 V, +0.8 V at 100 fC | shaper output into 2 pF |
+| `out` | output | baseline 0.39 to 0.50 V, +0.8 V at 100 fC | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
 
 ## Layout of the repository
@@ -112,6 +133,12 @@ double-injection probe.
 ## Core layout
 
 ![Drawn core](doc/scarf_core.png)
+
+The drawn core measures 159,610 um2 (`scarf_core.area_um2` in run C), about 0.16 mm2. Most
+of it is the two 77 pF halves of the load capacitor (46 nfet units of 20 x 20 um) and the
+8 x 8 array of MIM units. Run C passes DRC (KLayout's deck and Magic's rules), LVS, the
+extraction check, the core loop row at every corner and the planted layout fault, and ends
+SIGNOFF PASS.
 
 `layout/scarf_core.tcl` draws the core from the kit's device generators in Magic. Every
 device count and size sits in the table at the top of the script, one row a device, with the
