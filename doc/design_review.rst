@@ -211,7 +211,7 @@ README, unless another run is named.
      - serious
      - The shaper's input device is 124 fingers with an NMOS cascode, and its output stage
        is an nmos common source with a 1.2 pF Miller capacitor. The loop gain at 2 MHz is
-       12 to 28 with 70 to 75 degrees of margin.
+       11.4 to 26.1 with 71.6 to 76.3 degrees of margin on the extracted core (run F).
      - project row ``shaper_loop_gain`` (at least 10) on ``shaper_loop`` at every corner
    * - 22
      - The typical peaking window from the first crossings admits values where the crossing
