@@ -29,19 +29,12 @@ layout:
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
 
 # Record the sweep even when rows fail there, then report the verdict.
-crossings: layout
+crossings mismatch: layout
 	mkdir -p build
-	$(SIGNOFF) run sweeps/crossings.toml > build/crossings.log 2>&1; echo $$? > build/crossings.status
-	tail -n 1 build/crossings.log
-	$(PYTHON) scripts/sweep_table.py sweeps/crossings.toml build/signoff/crossings/spec/values.csv \
-		--title "SCARF crossing results" --command "make crossings" --output doc/crossings.rst
-
-mismatch: layout
-	mkdir -p build
-	$(SIGNOFF) run sweeps/mismatch.toml > build/mismatch.log 2>&1; echo $$? > build/mismatch.status
-	tail -n 1 build/mismatch.log
-	$(PYTHON) scripts/sweep_table.py sweeps/mismatch.toml build/signoff/mismatch/spec/values.csv \
-		--title "SCARF mismatch results" --command "make mismatch" --output doc/mismatch.rst
+	$(SIGNOFF) run sweeps/$@.toml > build/$@.log 2>&1; echo $$? > build/$@.status
+	tail -n 1 build/$@.log
+	$(PYTHON) scripts/sweep_table.py sweeps/$@.toml build/signoff/$@/spec/values.csv \
+		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst
 
 clean:
 	rm -rf build

@@ -37,14 +37,17 @@ def run_folder(argument):
     return folder
 
 
-def read_lines(path):
+def read_text(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise MeasureError(f"{path} is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
+
+def read_lines(path):
+    text = read_text(path)
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()

@@ -16,10 +16,8 @@ SAMPLE = re.compile(r"^(?P<corner>\S+)(?: (?P<setting>[^ ]+=\S+))?(?: sample (?P
 
 def read_limits(path):
     try:
-        config = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise MeasureError(f"{path} is missing") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        config = tomllib.loads(measure.read_text(path))
+    except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
     limits = {}
@@ -33,14 +31,7 @@ def read_limits(path):
 
 
 def read_values(path, limits):
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasureError(f"{path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-
-    reader = csv.reader(text.splitlines())
+    reader = csv.reader(measure.read_text(path).splitlines())
     if next(reader, None) != HEADER:
         raise MeasureError(f"{path.name}: expected the header {','.join(HEADER)}")
 
