@@ -479,7 +479,9 @@ step gave 5.4 mV. ``vbp1`` is decoupled to ``vdd`` by 20 pF, and its 56 fF of wi
 The tracks and lines of ``vbp1`` now run between ``vdd`` wires, the supplies run beside each
 other, and ``in`` and ``sum`` run between ``vss`` wires. The step now gives 6.6 mV at
 ff_cold. What remains is 34 fF to ``vss`` under the ``vbp1`` wires, and 57 fF to the fold
-node and the source's degenerated top inside the PMOS source array.
+node and the source's degenerated top inside the PMOS source array. These figures were taken with the
+first shaper. With the second shaper the extracted core gives 0.75 to 1.98 mV over the four
+corners (run F of the README).
 
 Crossings and the peaking window
 --------------------------------

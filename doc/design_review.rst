@@ -238,5 +238,7 @@ README, unless another run is named.
      - The core is signed off on the project's own extraction, with the parallel fingers of
        each device merged into one instance that carries their count as ``m`` and
        ``mult``. One ``chain`` run at tt takes 49 s on it against 11 s on the schematic,
-       and the whole ``signoff run signoff/scarf.toml`` takes about 5 minutes on 8 cores.
+       and 30 ``offset`` samples took 190 to 203 s on two cores against 96 s on the
+       schematic. The whole ``signoff run signoff/scarf.toml`` takes about 5 minutes on
+       8 cores.
      - CI time in the README
