@@ -487,13 +487,16 @@ Crossings and the peaking window
 --------------------------------
 
 ``make crossings`` runs the shortest bench of each block on the extracted core at five
-crossings of the ranges, and ``doc/crossings.rst`` holds its table. Every row holds there
-except ``function``, which finds one bad hit at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V,
-both with R and C low. In both it is the 20 fC hit through ``inj``, which reads 15.2 and
-18.7 % under the charge its source delivered, against a 15 % tolerance. The extraction
-puts 11.6 fF from ``inj`` to ``vss``, so about 12 % of the delivered charge stays on the
-``inj`` wiring and never passes Ctest, and the chain's gain is 5 to 11 % under 8 mV/fC at
-those crossings. The hits on ``in`` all pass. The case is listed in ``signoff/pending``.
+crossings of the ranges, and ``doc/crossings.rst`` holds its table. The first run found one
+bad hit of ``chain`` at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V, both with R and C low.
+In both it was the 20 fC hit through ``inj``, which read 15.2 and 18.7 % under the charge
+that its source delivered, against a 15 % tolerance. The extraction puts 11.6 fF from
+``inj`` to ``vss``, so about 2.3 fC of the source's charge only charged the ``inj`` wiring
+and never passed Ctest, and the bench had counted it. ``chain`` now takes the test charge
+from a short calibration run in which ``in`` is clamped to its own level through 1 ohm,
+as the charge that flows into the clamp when the step is applied. That is 21.6 fC at tt,
+against 23.9 fC from the source. The clamp is 1 Tohm for the rest of the bench. The hit
+then reads 4.5 and 10.7 % low at those two crossings, and every row holds at all five.
 
 The typical peaking window is derived again from the same run. The shortest peaking is
 64.1 ns at the crossing ss, -40 C, 1.62 V with R and C low (0.794 of the typical 80.7 ns on

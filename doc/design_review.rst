@@ -148,9 +148,17 @@ Found in design
        cannot reach 1.2 V at ss_cold.
      - serious
      - The first stage is the scaled CSA input device with a 1:1 PMOS mirror, which does
-       not invert. The second stage is an inverting PMOS common source with Miller
-       compensation.
+       not invert. The second stage inverts. It was a PMOS common source with Miller
+       compensation and is now an nmos common source with a current-source load (entry 18).
      - row ``shaper_stability``
+   * - 25
+     - On the extracted core the 20 fC hit through ``inj`` read 15 to 19 % low at two
+       crossings with R and C low, because ``chain`` counted the charge that its source
+       put on the wiring of ``inj`` as test charge.
+     - minor
+     - ``chain`` takes the test charge from a calibration run with ``in`` clamped, as the
+       charge that reaches ``in``.
+     - row ``function`` at every corner, and ``make crossings``
 
 Review of the first channel
 ---------------------------
