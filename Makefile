@@ -34,7 +34,8 @@ crossings mismatch: layout
 	$(SIGNOFF) run sweeps/$@.toml > build/$@.log 2>&1; echo $$? > build/$@.status
 	tail -n 1 build/$@.log
 	$(PYTHON) scripts/sweep_table.py sweeps/$@.toml build/signoff/$@/spec/values.csv \
-		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst
+		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst \
+		--netlist "the extracted core with the schematic shaper, discriminator and bias tree"
 
 clean:
 	rm -rf build

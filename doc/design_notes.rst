@@ -2,9 +2,11 @@ SCARF design notes
 ==================
 
 Each design failure met while building the channel is kept here with its cause and fix.
-The figures come from the schematic, in runs of the named bench at the named corner
-(``signoff sim``), made on the design as it stood at that step. The current figures are
-those of run A in the README.
+The figures come from runs of the named bench at the named corner (``signoff sim``), made
+on the design as it stood at that step. They are from the schematic unless a section names
+the extracted core. The sections on the layout, the crossings and mismatch are from the
+extracted core with the schematic shaper, discriminator and bias tree. The current figures
+are those of run F and run C in the README, both on the extracted core.
 
 Folded cascode left its source in triode
 ----------------------------------------

@@ -165,8 +165,9 @@ Review of the first channel
 
 The first channel was read netlist by netlist and run at its four corners, at six crossings
 and with 30 mismatch samples of ``undershoot``. The revised plan was then reviewed again with
-those figures. Figures in the Fix column come from the schematic in the runs named in the
-README, unless another run is named.
+those figures. Figures in the Fix column come from the schematic, in the single-bench runs of the
+design notes, unless run F or run C of the README is named. Those two runs are on the
+extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,8 @@ class SweepTableTest(unittest.TestCase):
         self.values.write_text(text)
         return script_runner.run_script(
             SCRIPT, config or self.config, self.values, "--title", "Crossings",
-            "--command", "make crossings", "--output", self.output)
+            "--command", "make crossings", "--output", self.output,
+            "--netlist", "the extracted core")
 
     def table(self, text):
         result = self.run_table(text)
@@ -101,12 +102,13 @@ class SweepTableTest(unittest.TestCase):
                          "missed in 1 (ss_hot_high_supply)")
         self.assertEqual(rows[("peaking", "tt_low_supply")][8], "met")
         self.assertIn("make crossings", self.output.read_text())
+        self.assertIn("Every run simulates\nthe extracted core.", self.output.read_text())
 
     def test_missing_values_fail(self):
         progress("a missing values file fails")
         result = script_runner.run_script(
             SCRIPT, self.config, self.folder / "absent.csv", "--title", "Crossings",
-            "--command", "make crossings", "--output", self.output)
+            "--command", "make crossings", "--output", self.output, "--netlist", "the core")
         self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
         self.assertFalse(self.output.exists())
 
