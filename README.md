@@ -27,8 +27,8 @@ NMOS cascode on its drain with a `vss`-referenced gate. Its load is a pair of nf
 inversion capacitors in series whose middle node is held to `vss`, so the CSA pole follows
 the gate oxide and a step on `vdd` does not reach `csa_out`. The shaper's input device is
 cascoded the same way, its baseline pull-up hangs from a `vss`-referenced level, and its
-output stage is an nmos common source with a current-source load. The channel draws about
-5.1 mW at tt.
+output stage is an nmos common source with a current-source load. The channel draws
+5.08 mW at tt (run F below, on the extracted core).
 
 ## Results
 
@@ -98,7 +98,7 @@ everything that failed is on the pending list.
 | `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
-takes about 9 minutes.
+took 8 min 47 s.
 
 ## Ports of `scarf_channel`
 
@@ -109,7 +109,7 @@ takes about 9 minutes.
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
 | `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
-| `out` | output | baseline 0.39 to 0.50 V, +0.8 V at 100 fC | shaper output into 2 pF |
+| `out` | output | baseline 0.39 to 0.50 V over the corners and crossings (run F and `make crossings`, extracted core), +0.8 V at 100 fC | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
 
 ## Layout of the repository
