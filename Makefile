@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test layout crossings mismatch clean
+.PHONY: sim test layout crossings mismatch records clean
 
 # chain bench at the typical corner
 sim:
@@ -36,6 +36,18 @@ crossings mismatch: layout
 	$(PYTHON) scripts/sweep_table.py sweeps/$@.toml build/signoff/$@/spec/values.csv \
 		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst \
 		--netlist "the extracted core with the schematic shaper, discriminator and bias tree"
+
+# Fit the model at tt and ss_hot, then run its long records and full linearity on it.
+# The report is written when a corner fails too.
+RECORD_CORNERS = tt ss_hot
+records: layout
+	rm -rf build/records
+	for corner in $(RECORD_CORNERS); do \
+		$(SIGNOFF) sim signoff/scarf.toml model --corner $$corner --out build/records/$$corner \
+			> build/records_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/model_records.py $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/spec/model/$(corner)) \
+		--output doc/records.rst --baseline-csv doc/records_baseline.csv --command "make records"
 
 clean:
 	rm -rf build

@@ -515,3 +515,49 @@ passes in every sample, and the supply step moves ``out`` by 0.76 to 2.27 mV wit
 trigger. Note that the merged extraction gives each device one mismatch draw with the
 ``mult`` of the schematic device, so the spread of a many-finger device is that of the whole
 device, as in the schematic.
+
+Shaper fit traded its poles at ss_hot
+-------------------------------------
+
+The model's shaper section is -RT (1 + s tauz) / ((1 + s taus)^2 (1 + s tauc)). Fitted
+freely, the ss_hot run of the ``model`` bench landed on a double pole at 1.8 ns with the
+zero at zero and the closed-loop pole at 51 ns, with an rms error of 0.67 % of the peak
+against 0.74 % for the expected branch (taus 36.7 ns, tauz 25.2 ns, tauc 3.4 ns). Both give
+the same 10 fC peak within 0.7 %, but the first means nothing for the circuit and moved
+from corner to corner. The fit now holds the zero and the closed-loop pole under taus by
+writing each as a fraction of taus, and starts from three points on that branch. A
+T-network form with the baseline resistor as a fourth parameter was tried as well and found
+no steadier: it gave 30 kohm with a resistor ratio of 3 at tt and 67 kohm with 0.49 at
+ss_hot.
+
+The CSA and pole-zero quadratic comes out with tauP negative at every corner (-12.7 ns at
+tt). The fit gives only a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tau1 is taken from
+the pole-zero branch itself. The fitted quadratic also carries the settling of the summing
+node, which the shaper holds with finite loop gain, so a2 / tau1 exceeds the CSA's own
+tauL and the rest of a1 turns negative. Only a1 and a2 enter the response.
+
+First analysis of the long record
+---------------------------------
+
+The first analysis of the 10 ms record at tt took the mean of ``out`` over the record as
+the baseline shift and reported 14.3 mV. That mean is mostly the area of the pulses
+themselves at 250 kHz. The level of ``out`` under each arriving hit, which is what moves
+the measured peaks, has a median of 0.37 mV over the baseline. The report now gives both,
+and the baseline shift against rate uses the level under each hit.
+
+The same analysis counted 215 of 2468 hits of 2 fC or more as lost triggers. Every one of
+them arrived while ``trig`` was still high from an earlier, larger pulse, so the
+discriminator had no edge to give. Such hits are now counted as masked, apart from hits
+that find ``trig`` low and still give no edge.
+
+Planted pole-zero fault
+-----------------------
+
+The circuit fault that moves the model was first planted as Cpz drawn with 24 units
+instead of 32. The capacitor array sizes itself on the unit count, and with 28 active units
+in a six-by-six square the Cpz bottom plates lost their link to Rx, so the extraction did
+not match the schematic and no row could be run. The fault is now four copies of Mf on the
+pole-zero branch instead of eight, in the schematic and the device table alike. The ratio
+is then 4 against Cpz's 8, the branch's slow current falls to half, and the tail under the
+pulse reaches 1.48 % of the peak at tt and 1.87 % at ff_cold against the undershoot row's
+1 %, in single ``undershoot`` runs on the patched and extracted core.
