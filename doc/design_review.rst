@@ -51,8 +51,11 @@ First review
      - Cpz and Rx load the CSA, so CSA and pole-zero network form a quadratic and the
        10 fC peak lies about 11 % under the ideal chain.
      - serious
-     - Cs is sized on the whole chain. The model must carry the quadratic.
-     - rows ``gain`` and ``model_agreement`` (the model is not built yet)
+     - Cs is sized on the whole chain. The model carries the quadratic, fitted at each
+       corner to the core run with the real shaper on its summing node, so Cpz and Rx
+       load the CSA as in the channel. Its 10 fC peak is within MA_RANGE of the
+       transistors over the corners (run G).
+     - rows ``gain`` and ``model_agreement`` on the ``model`` bench
    * - 6
      - At -40 C and 1.62 V, charging the replica gates at 5 nA takes about 280 us.
      - serious
@@ -91,8 +94,11 @@ First review
        ngspice never shows.
      - minor
      - Hysteresis is about 4 mV (0.5 fC).
-     - ``hysteresis_mv`` printed by ``offset``; double triggers need the model's noisy
-       record (not built yet)
+     - ``hysteresis_mv`` printed by ``offset``, 3.2 to 4.6 mV over its 30 samples. The
+       model's noisy records (``make records``) count no double trigger at tt or ss_hot,
+       in 10 ms of 1 to 100 fC hits and in 4 ms of 1 to 3 fC hits at 250 kHz, with the
+       4.1 mV hysteresis and also with none, because the noise at ``out`` is shaped as
+       slowly as the pulse.
 
 Second review
 -------------
@@ -120,7 +126,8 @@ Second review
      - serious
      - Once the core is drawn it is listed with its layout in the models configuration,
        so every bench runs on the extracted core and a missing netlist fails.
-     - open until the core is drawn (listed in ``signoff/pending``)
+     - every bench of runs F and G runs on the extracted core, and ``scarf_core.toml``
+       holds ``core_stability`` on the core alone (run C)
    * - 15
      - With Rx in the Cpz branch alone, Mf's charge reaches the shaper without the tau1
        pole. At ff_cold and 100 fC this was estimated at 6 % of full scale.
@@ -221,7 +228,9 @@ extracted core.
      - The shaper's input device is 124 fingers with an NMOS cascode, and its output stage
        is an nmos common source with a 1.2 pF Miller capacitor. The loop gain at 2 MHz is
        11.4 to 26.1 with 71.6 to 76.3 degrees of margin on the extracted core (run F).
-     - project row ``shaper_loop_gain`` (at least 10) on ``shaper_loop`` at every corner
+     - project row ``shaper_loop_gain`` (at least 10) on ``shaper_loop`` at every corner.
+       The model carries the T-network zero and the remaining closed-loop pole, fitted on
+       the shaper with the real Cpz and Rx on its input (row ``model_agreement``).
    * - 22
      - The typical peaking window from the first crossings admits values where the crossing
        ss, -40 C, 1.62 V with R and C low falls under 60 ns.

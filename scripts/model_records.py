@@ -290,14 +290,22 @@ def report(corners, command):
         "Each corner's model takes its parameters from the ``model`` bench's block runs at that",
         "corner, on the extracted core with the schematic shaper, discriminator and bias tree.",
         f"The record holds Poisson hits at {RATE_HZ / 1e3:g} kHz on average for"
-        f" {RECORD_S * 1e3:g} ms, with charges spread evenly from {CHARGE_FC[0]:g} to"
-        f" {CHARGE_FC[1]:g} fC, from a fixed seed. The threshold is 1 fC over the baseline.",
-        f"A hit is piled up when its peak over the quiet baseline is more than"
-        f" {100 * PILE_UP:g} % off its charge. The noise is an estimate from ``.noise``: white",
-        "input current whose output total equals that of the transistors at the corner.",
-        f"A lost trigger is a hit of {SURE_FC:g} fC or more with no rising edge within"
-        f" {TRIGGER_WINDOW_NS:g} ns, a double trigger a hit with more than one, and a spurious",
-        "trigger a rising edge with no hit before it in that window.",
+        f" {RECORD_S * 1e3:g} ms,",
+        f"with charges spread evenly from {CHARGE_FC[0]:g} to {CHARGE_FC[1]:g} fC, from a fixed"
+        " seed. The threshold is",
+        "1 fC over the baseline. A hit is piled up when its peak over the quiet baseline is more",
+        f"than {100 * PILE_UP:g} % off its charge. The noise is an estimate from ``.noise``:"
+        " white input current",
+        "whose output total equals that of the transistors at the corner.",
+        "",
+        "Each rising edge of ``trig`` is given to the last hit within"
+        f" {TRIGGER_WINDOW_NS:g} ns before it. A hit that",
+        "arrives while ``trig`` is still high from an earlier pulse is masked, and one whose next",
+        "hit arrives before its edge is merged with it. A lost trigger is any other hit of",
+        f"{SURE_FC:g} fC or more without an edge, a double trigger a hit with more than one, and a",
+        "spurious trigger an edge with no hit before it in the window. The near-threshold record",
+        f"holds hits of {NEAR_FC[0]:g} to {NEAR_FC[1]:g} fC at the same rate for"
+        f" {NEAR_S * 1e3:g} ms.",
         "",
     ]
     header = ["Figure"] + [name for name, _ in corners]
@@ -347,8 +355,8 @@ def report(corners, command):
     lines += rst_table(table)
     lines += [
         "",
-        "Baseline shift (median level of ``out`` under each hit) against the average rate,"
-        f" same charges, {BASELINE_RECORD_S * 1e3:g} ms records without noise:",
+        "Baseline shift (median level of ``out`` under each hit) against the average rate,",
+        f"same charges, {BASELINE_RECORD_S * 1e3:g} ms records without noise:",
         "",
     ]
     table = [["Rate (kHz)"] + [f"{name} shift (mV)" for name, _ in corners]]

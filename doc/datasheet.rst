@@ -1,0 +1,382 @@
+SCARF datasheet
+===============
+
+SCARF is one analog readout channel for a gas proportional counter, on SKY130 at 1.8 V. It
+takes the charge of a detector pulse on ``in``, gives a shaped voltage pulse on ``out``
+whose height is proportional to that charge, and raises ``trig`` when the pulse crosses a
+threshold that you set on ``vth``. It is meant to be placed N times on one chip, with every
+copy biased from one reference current.
+
+* Charge gain 7.9 mV/fC with a peaking time of 81 ns at 20 pF of detector capacitance
+* ENC 887 e rms at tt and 943 e rms at ss, 85 C with 20 pF
+* Linear within 0.14 % of 800 mV from 1 to 100 fC
+* Pole-zero cancellation by eight matched copies of the MOS feedback resistor, with an
+  undershoot under 0.03 % of the peak
+* Self-trigger with 4 mV of hysteresis, trigger delay under 86 ns for 2 fC
+* 5.1 mW from 1.8 V, core area 0.16 mm\ :sup:`2`
+* A real-number SystemVerilog model, fitted to the transistors at each corner, for chip
+  simulation
+
+Figures on this page come from named runs. Run G is ``signoff run signoff/scarf.toml`` on
+this version, and run C is ``signoff run signoff/scarf_core.toml`` on the same version. Both
+simulate the extracted core (the project's capacitance-only extraction of the drawn
+``scarf_core``) with the schematic shaper, discriminator and bias tree. ``make
+characterise`` and ``make records`` are the sweeps and long records that CI does not run,
+and their results are in ``doc/characterisation.rst`` and ``doc/records.rst``.
+
+Block diagram
+-------------
+
+.. image:: block_diagram.png
+
+The charge-sensitive amplifier (CSA) integrates the detector current on Cf, a 1 pF MIM
+capacitor. Mf, a long nfet in weak inversion, discharges Cf with a time constant of a few
+microseconds. Eight copies of Mf and Cpz (eight times Cf, in series with Rx) feed the
+shaper's summing node, so the CSA's slow exponential becomes a short current pulse of eight
+times the detector charge (pole-zero cancellation). Mf and its copies share one gate, which
+a replica sets from ``vref``, a single finger of the input device at its own current
+density, so the cancellation holds over process, supply and temperature.
+
+The shaper is a feedback amplifier with a T-network of two resistors Rs and two capacitors
+Cs, which gives a second-order pulse with a zero. Its baseline is set by a resistor from the
+T-network's centre node. The discriminator compares ``out`` with ``vth`` in a common-gate
+input pair and drives ``trig`` to the rails. A bias tree copies ``iref`` into every block,
+with a filtered gate line for each branch.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 32 44
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for every block
+   * - ``in``
+     - input
+     - about 0.6 V DC
+     - detector anode, positive charge only
+   * - ``inj``
+     - input
+     - a step of Q / 100 fF
+     - test charge through Ctest
+   * - ``iref``
+     - input
+     - 10 uA into the pin, which rests at 0.86 to 0.93 V
+     - reference current
+   * - ``vth``
+     - input
+     - baseline plus threshold
+     - discriminator threshold
+   * - ``out``
+     - output
+     - baseline 0.39 to 0.50 V, +0.8 V at 100 fC
+     - shaped pulse, into at most 2 pF
+   * - ``trig``
+     - output
+     - 0 or ``vdd``
+     - discriminator output, into one standard-cell input
+
+Connecting SCARF
+----------------
+
+Feed ``iref`` with 10 uA from a current source that stays in compliance down to 0.85 V. The
+channel draws its bias from it and from ``vdd`` alone, and is settled within 139 us of power
+up at -40 C and 1.62 V (row ``startup``, run G).
+
+Connect the detector directly to ``in``. The channel is characterised at 20 pF with 1 nA of
+leakage into ``in``, and the tables below give gain, peaking and ENC from 0 to 30 pF. Keep
+the leakage within the range of the leakage table, because the feedback resistor carries it.
+
+Set ``vth`` through a source of 1 kohm or less, at the baseline of ``out`` plus the
+threshold charge times the gain. The baseline is not trimmed: it lies between 0.39 and
+0.50 V over the corners, so read it from ``out`` with no hits, or from a copy without a
+detector. A threshold of 1 fC is 8 mV over the baseline, and the discriminator adds its own
+offset of 0.4 mV at tt (model fit, run G). ``trig`` stays high until ``out`` falls 4.1 mV
+under its rising trip point.
+
+Load ``out`` with at most 2 pF, which the characterisation uses, and ``trig`` with one
+standard-cell inverter (``sky130_fd_sc_hd__inv_1``). ``inj`` takes a voltage step through
+50 ohm. Ctest is a 7 um MIM unit of about 100 fF, and the charge that reaches ``in`` follows
+the MIM corner, so calibrate the test charge with ``in`` clamped rather than from the step.
+
+Pulse shape
+-----------
+
+.. image:: pulse_shapes.png
+
+The pulse peaks 81 ns after the charge arrives at tt and returns to its baseline within
+about 400 ns. Its height is proportional to the charge from 1 to 100 fC. The peaking time
+and gain move with the corners as the figure below shows. The peaking time follows the RC
+corner of the shaper and the pole-zero network, and the gain follows the MIM corner of Cs.
+
+.. image:: corners.png
+
+Electrical characteristics
+--------------------------
+
+Each row holds at every corner of the sign-off: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at
+ss and low at ff. The detector is 20 pF with 1 nA of leakage, ``out`` drives 2 pF and the
+threshold is 1 fC over the baseline. Min and max are over the corners that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 17 26
+
+   * - Characteristic
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+   * - ENC, 20 pF, estimate from ``.noise`` (e rms)
+     -
+     - 887
+     - 943 (ss_hot)
+     - at most 1000 at ss_hot
+     - extracted core; ss_hot in run G, tt in ``make characterise``
+   * - Peaking time at 10 fC (ns)
+     - 64.7
+     - 81.1
+     - 98.4
+     - 60 to 100
+     - extracted core, run G
+   * - Charge gain (mV/fC)
+     - 7.64
+     - 7.89
+     - 8.22
+     - 6.8 to 9.2
+     - extracted core, run G
+   * - Peak nonlinearity, 1 to 100 fC (% of 800 mV)
+     - 0.02
+     - 0.08
+     - 0.14
+     - at most 1
+     - extracted core, run G
+   * - Undershoot after 100 fC (% of peak)
+     - 0
+     - 0
+     - 0.022
+     - at most 1
+     - extracted core, run G
+   * - Baseline and discriminator offset, sigma of 30 samples (fC)
+     -
+     - 0.32
+     -
+     - at most 1 at tt
+     - extracted core with mismatch, run G
+   * - Power at 1.8 V (mW)
+     -
+     - 5.07
+     -
+     - at most 6 at tt
+     - extracted core, run G
+   * - CSA loop phase margin, 0 and 20 pF (degrees)
+     - 95.1
+     - 95.8
+     - 96.8
+     - at least 50
+     - extracted core, runs G and C
+   * - Shaper loop phase margin (degrees)
+     - 71.6
+     - 75.4
+     - 76.3
+     - at least 50
+     - extracted core, run G
+   * - Shaper loop gain at 2 MHz, Cpz and Rx on its input
+     - 11.4
+     - 16.8
+     - 26.1
+     - at least 10 (project row)
+     - extracted core, run G
+   * - Start-up at -40 C and 1.62 V, leakage into and out of ``in`` (us)
+     - 117
+     - 126
+     - 139
+     - at most 200
+     - extracted core, run G
+   * - Bad hits in ``chain``, 2 to 100 fC and ``inj``
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, run G
+   * - Trigger delay of a 2 fC hit (ns)
+     - 52.4
+     - 67.6
+     - 85.1
+     - at most 100 (project row)
+     - extracted core, run G
+   * - Time walk, 2 to 100 fC (ns)
+     - 40.8
+     - 53.1
+     - 67.2
+     - at most 35 (stretch, missed)
+     - extracted core, run G
+   * - Supply step of 10 mV, excursion of ``out`` (mV)
+     - 0.75
+     - 1.13
+     - 1.98
+     - at most 4 (project row)
+     - extracted core, run G
+   * - Supply step of 10 mV, triggers
+     - 0
+     - 0
+     - 0
+     - 0 (project row)
+     - extracted core, run G
+   * - Discriminator hysteresis (mV)
+     - HYST_MIN
+     - HYST_TT
+     - HYST_MAX
+     - none
+     - extracted core, ``model`` bench in run G
+   * - Model against transistors, 10 fC peak (%)
+     - MA_MIN
+     - MA_TT
+     - MA_MAX
+     - at most 3
+     - model and extracted core, run G
+   * - Baseline shift at 250 kHz, 1 to 100 fC (mV)
+     -
+     - RATE_TT
+     - RATE_SS
+     - none
+     - model, ``make records``
+   * - Hits piled up at 250 kHz (%)
+     -
+     - PILE_TT
+     - PILE_SS
+     - none
+     - model, ``make records``
+
+Detector capacitance
+--------------------
+
+.. image:: detector_capacitance.png
+
+CDET_TABLE
+
+Leakage, double pulses and supply
+---------------------------------
+
+LEAKAGE_TEXT
+
+DOUBLE_PULSE_TEXT
+
+A 10 mV step on ``vdd`` with 10 ns edges moves ``out`` by 0.75 to 1.98 mV over the corners,
+with no trigger (project rows ``supply_step_excursion`` and ``supply_step_triggers``,
+run G).
+
+Noise
+-----
+
+.. image:: enc_breakdown.png
+
+NOISE_TEXT
+
+Rate
+----
+
+.. image:: baseline_rate.png
+
+RATE_TEXT
+
+Layout
+------
+
+.. image:: scarf_core.png
+
+The drawn core holds the CSA, its feedback and the pole-zero network on 159,610 um\
+:sup:`2` (run C). The MIM capacitor array (Cf, Cpz and their dummy ring) and the pair of
+nfet load capacitors on ``csa_out`` take most of it. The shaper, discriminator and bias tree
+are not drawn yet, so the channel's area is not known.
+
+Real-number model
+-----------------
+
+``model/scarf_channel.sv`` is a real-number SystemVerilog model of the channel for chip
+simulation in Icarus Verilog (``iverilog -g2012``). It takes the detector current and gives
+``out`` as a real voltage and ``trig`` as a logic signal. Each section is a module that
+updates once per sample clock, by the bilinear transform of its transfer function:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Module
+     - Transfer function
+     - Parameters
+   * - ``scarf_csa_pz``
+     - Isum = -N [ (1 - eps) / (1 + s (tau1 + tauL + tauP) + s\ :sup:`2` tau1 tauL)
+       + eps / (1 + s tauf) ] Idet
+     - ``GAIN`` (N), ``TAU1``, ``TAUL``, ``TAUP``, ``EPS``, ``TAUF``
+   * - ``scarf_shaper``
+     - Vout = -RT (1 + s tauz) / ((1 + s taus)\ :sup:`2` (1 + s tauc)) Isum
+     - ``RT``, ``TAUS``, ``TAUZ``, ``TAUC``
+   * - ``scarf_noise``
+     - white input current of density ``NOISE_DENSITY``, Gaussian from a seed
+     - ``NOISE_DENSITY``, ``SEED``
+   * - ``scarf_disc``
+     - ``trig`` rises above ``vth`` + offset and falls below it less the hysteresis
+     - ``DISC_OFFSET``, ``HYSTERESIS``
+   * - ``scarf_channel``
+     - out = baseline + Vout, with the noise added to Idet
+     - the above, ``BASELINE`` and ``DT``
+
+The ``model`` bench of ``signoff/scarf.toml`` fits the parameters at each corner from block
+runs on the same netlists as the transistor benches: the core with the real shaper on its
+summing node (a current probe between them gives Isum), the shaper with the real Cpz and
+Rx on its input (a test current at the summing node), a slow ramp through the
+discriminator's threshold, and ``.noise`` of the whole channel. It writes them to
+``model_parameters.txt`` in its run folder, runs the model on a 10 fC hit, runs the whole
+transistor channel on the same hit, and prints the difference of the two peaks as
+``peak_error_pct``. The fitted parameters of run G are:
+
+MODEL_PARAMETERS
+
+tau1 is taken from the pole-zero branch alone. The fit gives the quadratic's two
+coefficients, a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tauP comes out negative
+because the fitted quadratic also carries the settling of the summing node, which the
+shaper holds with a finite loop gain. Only a1 and a2 enter the response. eps and tauf
+describe the residual tail of the pole-zero cancellation, whose current has the same sign
+as the pulse and decays over a few microseconds.
+
+The noise is an estimate from ``.noise``: its density is chosen so that the model's output
+noise from 100 Hz to 1 GHz equals the transistors' total at the same corner. In a 1 ms run
+without hits the model gives 1118 uV rms at tt against 1117 uV from ``.noise``
+(``make records``). The density is white, so the 1/f share of the transistors' noise is not
+reproduced in the spectrum, only in the total.
+
+To run the model, compile it with the parameters of a corner, for example
+``iverilog -g2012 -Pscarf_channel_tb.TAU1=2.22e-08 ... model/scarf_channel.sv
+model/scarf_channel_tb.sv``, and run ``vvp`` with ``+hits=FILE``, a list of
+``time_ns charge_fc`` lines. The testbench writes ``out`` and ``trig`` (``+wave=FILE``) and
+each hit's level and peak with the edges of ``trig`` (``+events=FILE``).
+
+The model is linear. It has no swing limit, no large-signal behaviour of Mf (whose tail
+after 100 fC differs from the small-signal one), no supply or temperature dependence within
+one set of parameters, no start-up and no discriminator delay. Its trigger times are
+therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs
+a 10 ms record in about 410 s, 55 to 61 times faster than the extracted channel
+(``make records``).
+
+What SCARF does not do
+----------------------
+
+* It reads positive charge only, flowing into ``in``. The range of 1 to 100 fC is
+  characterised for that sign alone, negative charge was not simulated, and the
+  discriminator fires only on pulses above the baseline.
+* It has no logic of its own: no counter, no register and no digital interface. There is
+  therefore no synthesis flow and no logic fault in the project.
+* The time walk from 2 to 100 fC is 41 to 67 ns, which misses the stretch goal of 35 ns, and
+  the ENC misses the stretch goal of 700 e. Both are printed by every run and gate nothing.
+* The baseline is not trimmed, and the threshold must be set from each channel's own
+  baseline.
