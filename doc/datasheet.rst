@@ -233,27 +233,27 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - 0 (project row)
      - extracted core, run G
    * - Discriminator hysteresis (mV)
-     - HYST_MIN
-     - HYST_TT
-     - HYST_MAX
+     - 3.14
+     - 4.10
+     - 4.69
      - none
      - extracted core, ``model`` bench in run G
    * - Model against transistors, 10 fC peak (%)
-     - MA_MIN
-     - MA_TT
-     - MA_MAX
+     - 0.11
+     - 0.30
+     - 0.53
      - at most 3
      - model and extracted core, run G
    * - Baseline shift at 250 kHz, 1 to 100 fC (mV)
      -
-     - RATE_TT
-     - RATE_SS
+     - 0.37
+     - 0.28 (ss_hot)
      - none
      - model, ``make records``
    * - Hits piled up at 250 kHz (%)
      -
-     - PILE_TT
-     - PILE_SS
+     - 9.0
+     - 9.6 (ss_hot)
      - none
      - model, ``make records``
 
@@ -340,7 +340,90 @@ discriminator's threshold, and ``.noise`` of the whole channel. It writes them t
 transistor channel on the same hit, and prints the difference of the two peaks as
 ``peak_error_pct``. The fitted parameters of run G are:
 
-MODEL_PARAMETERS
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - N (``GAIN``)
+     - 7.968
+     - 8.003
+     - 8.002
+     - 7.955
+   * - tau1 (ns)
+     - 22.2
+     - 29.0
+     - 27.4
+     - 16.5
+   * - tauL (ns)
+     - 69.3
+     - 72.4
+     - 53.9
+     - 64.7
+   * - tauP (ns)
+     - -12.7
+     - -11.7
+     - -5.2
+     - -13.2
+   * - eps (%)
+     - 3.57
+     - 2.22
+     - 1.46
+     - 6.03
+   * - tauf (us)
+     - 2.93
+     - 3.40
+     - 3.49
+     - 2.35
+   * - RT (kohm)
+     - 145.8
+     - 165.6
+     - 155.5
+     - 125.3
+   * - taus (ns)
+     - 28.9
+     - 36.7
+     - 33.9
+     - 22.2
+   * - tauz (ns)
+     - 20.6
+     - 25.2
+     - 22.1
+     - 16.9
+   * - tauc (ns)
+     - 3.09
+     - 3.40
+     - 2.46
+     - 2.92
+   * - Baseline (V)
+     - 0.4303
+     - 0.4185
+     - 0.4874
+     - 0.4538
+   * - Noise density (pA/sqrt(Hz))
+     - 0.637
+     - 0.619
+     - 0.524
+     - 0.654
+   * - Discriminator offset (mV)
+     - 0.44
+     - 0.49
+     - 0.54
+     - 0.43
+   * - Hysteresis (mV)
+     - 4.10
+     - 3.47
+     - 3.14
+     - 4.69
+   * - Peak error at 10 fC (%)
+     - 0.30
+     - 0.42
+     - 0.53
+     - 0.11
 
 tau1 is taken from the pole-zero branch alone. The fit gives the quadratic's two
 coefficients, a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tauP comes out negative

@@ -53,7 +53,7 @@ First review
      - serious
      - Cs is sized on the whole chain. The model carries the quadratic, fitted at each
        corner to the core run with the real shaper on its summing node, so Cpz and Rx
-       load the CSA as in the channel. Its 10 fC peak is within MA_RANGE of the
+       load the CSA as in the channel. Its 10 fC peak is within 0.11 to 0.53 % of the
        transistors over the corners (run G).
      - rows ``gain`` and ``model_agreement`` on the ``model`` bench
    * - 6
@@ -97,8 +97,8 @@ First review
      - ``hysteresis_mv`` printed by ``offset``, 3.2 to 4.6 mV over its 30 samples. The
        model's noisy records (``make records``) count no double trigger at tt or ss_hot,
        in 10 ms of 1 to 100 fC hits and in 4 ms of 1 to 3 fC hits at 250 kHz, with the
-       4.1 mV hysteresis and also with none, because the noise at ``out`` is shaped as
-       slowly as the pulse.
+       fitted hysteresis (4.1 mV at tt, 3.5 mV at ss_hot) and also with none, because
+       the noise at ``out`` is shaped as slowly as the pulse.
 
 Second review
 -------------

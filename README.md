@@ -28,12 +28,19 @@ inversion capacitors in series whose middle node is held to `vss`, so the CSA po
 the gate oxide and a step on `vdd` does not reach `csa_out`. The shaper's input device is
 cascoded the same way, its baseline pull-up hangs from a `vss`-referenced level, and its
 output stage is an nmos common source with a current-source load. The channel draws
-5.08 mW at tt (run F below, on the extracted core).
+5.07 mW at tt (run G below, on the extracted core).
+
+A real-number SystemVerilog model of the channel (`model/scarf_channel.sv`, run in Icarus
+Verilog) carries the CSA and pole-zero quadratic, the residual tail, the T-network shaper
+with its zero and remaining closed-loop pole, the noise and the discriminator. Its
+parameters are fitted at each corner from block runs on the same netlists, and its 10 fC
+peak agrees with the transistors within 0.53 %. It runs the long records at 250 kHz. The
+datasheet, written as a user guide, is `doc/datasheet.rst`.
 
 ## Results
 
 The figures below come from one run of `signoff run signoff/scarf.toml` on this version
-(run F), read from `build/signoff/scarf/spec/values.csv`. Every bench in it simulates the
+(run G), read from `build/signoff/scarf/spec/values.csv`. It ended SIGNOFF PASS. Every bench in it simulates the
 extracted core (the project's capacitance-only extraction of the drawn `scarf_core`) with
 the schematic shaper, discriminator and bias tree. `signoff` labels each value "on the
 schematic" in its table all the same, and its notes list the shaper, discriminator and bias
@@ -44,29 +51,30 @@ resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 943 e at ss_hot | extracted core, run F | met |
-| Peaking time at 10 fC | 60 to 100 ns | 81.1 ns | 64.7 ns at ff_cold, 98.4 ns at ss_hot | extracted core, run F | met |
-| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.23 at ss_cold | extracted core, run F | met |
-| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.14 % at ff_cold | extracted core, run F | met |
-| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.022 % at ss_cold | extracted core, run F | met |
-| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.32 fC | tt only | extracted core with mismatch, run F | met |
-| Power at 1.8 V | at most 6 mW at tt | 5.08 mW | tt only | extracted core, run F | met |
-| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 95.8 and 95.9 degrees | 95.1 degrees at ss_cold, 0 pF | extracted core, run F | met |
-| Shaper loop phase margin | at least 50 degrees | 75.4 degrees | 71.6 degrees at ss_cold | extracted core, run F | met |
-| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 129 us (tt devices) | 139 us with ss devices | extracted core, run F | met |
-| Bad hits in `chain`, tt | 0 | 0 | tt only | extracted core, run F | met |
-| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | extracted core, run F | met |
-| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 67.6 ns | 85.1 ns at ss_hot | extracted core, run F | met |
-| Supply step of 10 mV, excursion of `out` (project row) | at most 4 mV | 1.13 mV | 1.98 mV at ff_cold | extracted core, run F | met |
-| Supply step of 10 mV, triggers (project row) | 0 | 0 | 0 at every corner | extracted core, run F | met |
-| Shaper loop gain at 2 MHz (project row) | at least 10 | 16.8 | 11.4 at ss_hot | extracted core, run F | met |
+| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 943 e at ss_hot | extracted core, run G | met |
+| Peaking time at 10 fC | 60 to 100 ns | 81.1 ns | 64.7 ns at ff_cold, 98.4 ns at ss_hot | extracted core, run G | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.23 at ss_cold | extracted core, run G | met |
+| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.14 % at ff_cold | extracted core, run G | met |
+| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.022 % at ss_cold | extracted core, run G | met |
+| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.32 fC | tt only | extracted core with mismatch, run G | met |
+| Power at 1.8 V | at most 6 mW at tt | 5.08 mW | tt only | extracted core, run G | met |
+| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 95.8 and 95.9 degrees | 95.1 degrees at ss_cold, 0 pF | extracted core, run G | met |
+| Shaper loop phase margin | at least 50 degrees | 75.4 degrees | 71.6 degrees at ss_cold | extracted core, run G | met |
+| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 129 us (tt devices) | 139 us with ss devices | extracted core, run G | met |
+| Bad hits in `chain`, tt | 0 | 0 | tt only | extracted core, run G | met |
+| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | extracted core, run G | met |
+| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 67.6 ns | 85.1 ns at ss_hot | extracted core, run G | met |
+| Supply step of 10 mV, excursion of `out` (project row) | at most 4 mV | 1.13 mV | 1.98 mV at ff_cold | extracted core, run G | met |
+| Supply step of 10 mV, triggers (project row) | 0 | 0 | 0 at every corner | extracted core, run G | met |
+| Shaper loop gain at 2 MHz (project row) | at least 10 | 16.8 | 11.4 at ss_hot | extracted core, run G | met |
 | Core loop phase margin, 0 and 20 pF | at least 50 degrees | | 95.1 to 96.8 degrees over the corners | extracted core, run C | met |
-| Model against transistors, 10 fC peak | at most 3 % | not built | | model | open |
-| ENC stretch | at most 700 e rms | | 943 e at ss_hot | extracted core, run F | missed (stretch) |
-| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 53.1 ns | 67.2 ns at ss_hot | extracted core, run F | missed (stretch) |
+| Model against transistors, 10 fC peak | at most 3 % | 0.30 % | 0.53 % at ss_cold | model and extracted core, run G | met |
+| ENC stretch | at most 700 e rms | | 943 e at ss_hot | extracted core, run G | missed (stretch) |
+| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 53.1 ns | 67.2 ns at ss_hot | extracted core, run G | missed (stretch) |
 
-Rows marked open stand in `signoff/pending` with their reason. The time walk and the 700 e
-ENC are stretch rows, which are printed and gate nothing. The hit through `inj` in `chain`
+No row is open. `signoff/pending` holds only the four-channel array, which is later work of
+the specification. The time walk and the 700 e ENC are stretch rows, which are printed and
+gate nothing. The hit through `inj` in `chain`
 is judged against the charge that the step pushes into `in`, measured in a short run with
 `in` clamped, because Ctest follows the MIM corner and the wiring of `inj` holds part of the
 source's charge.
@@ -74,17 +82,30 @@ source's charge.
 At ss_hot the ENC of the extracted core is led by M1 (747 e, of which 440 e is 1/f noise),
 Rx (354 e), the shaper's input device (222 e), the PMOS source (182 e) and its four
 degeneration resistors (95 e each), from the per-device breakdown of the `noise` bench in
-run F. The first channel gave 1131 e on the schematic, with M1 at 797 e, the CSA output
+run G. The first channel gave 1131 e on the schematic, with M1 at 797 e, the CSA output
 sink at 421 e and the PMOS source at 387 e.
 
 The crossings of the ranges and 30 mismatch samples run outside CI, by `make crossings`
 and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
 Every row holds at the five crossings. Every mismatch sample holds.
 
+Two circuit faults are planted as patches in `tests/faults/`, and each run must catch them.
+Doubling the shaper's Miller capacitor fails `shaper_loop_gain`. Drawing four copies of Mf
+on the pole-zero branch instead of eight, in the schematic and the layout alike, moves the
+model's pole-zero residual and fails `undershoot` at every corner (1.26 to 1.97 % of the
+peak in run G). The layout fault of run C leaves a capacitor column unwired and fails LVS.
+
+The long records run on the model, by `make records`, and their results are in
+`doc/records.rst`. At 250 kHz on average with charges from 1 to 100 fC, the level of `out`
+under each arriving hit is 0.37 mV over the baseline at tt and 0.28 mV at ss_hot, and 9.0 %
+and 9.6 % of the hits peak more than 5 % off their charge. No trigger is lost, doubled or
+spurious with the noise on. The model runs 55 to 61 times faster than the extracted
+channel.
+
 ## Running it
 
-You need the `signoff` command, ngspice, Magic, Python 3, KLayout's Python module (in
-`$PYTHON_EXE`) and GNU make. `signoff` is the project's
+You need the `signoff` command, ngspice, Magic, Icarus Verilog (`iverilog` and `vvp`),
+Python 3 with NumPy, KLayout's Python module (in `$PYTHON_EXE`) and GNU make. `signoff` is the project's
 sign-off tool: it runs the benches at every corner and judges each figure against the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -96,6 +117,7 @@ everything that failed is on the pending list.
 | `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
 | `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
 | `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
+| `make records` | fits the model at tt and ss_hot with the `model` bench, runs its long records, near-threshold records, rate sweep and 1 fC linearity steps, and one short record on the extracted channel for the speed ratio, then writes `doc/records.rst` and `doc/records_baseline.csv`, failures too |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
 took 8 min 47 s.
@@ -109,18 +131,19 @@ took 8 min 47 s.
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
 | `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
-| `out` | output | baseline 0.39 to 0.50 V over the corners and crossings (run F and `make crossings`, extracted core), +0.8 V at 100 fC | shaper output into 2 pF |
+| `out` | output | baseline 0.39 to 0.50 V over the corners and crossings (run G and `make crossings`, extracted core), +0.8 V at 100 fC | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
+| `model/` | the real-number SystemVerilog model of the channel and its testbench |
 | `cells/` | one subcircuit a file: `scarf_csa`, `scarf_pz`, `scarf_shaper`, `scarf_disc`, `scarf_bias`, and the levels above them, `scarf_core` and `scarf_channel` |
 | `benches/` | plain ngspice decks, one a bench, with the shared channel and loop fixtures |
 | `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown), the sweep table and the test run |
 | `sweeps/` | the crossing and mismatch configurations, which CI does not run |
-| `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts and of the model, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `layout/` | the core's Magic drawing script, its extraction script and netlist merger, and the picture script |
 | `doc/` | the design review table, the design notes, the crossing and mismatch results and the picture of the drawn core |
