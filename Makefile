@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test layout crossings mismatch clean
+.PHONY: sim test layout crossings mismatch characterise plots clean
 
 # chain bench at the typical corner
 sim:
@@ -36,6 +36,14 @@ crossings mismatch: layout
 	$(PYTHON) scripts/sweep_table.py sweeps/$@.toml build/signoff/$@/spec/values.csv \
 		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst \
 		--netlist "the extracted core with the schematic shaper, discriminator and bias tree"
+
+# datasheet sweeps on the extracted core, written to doc/characterisation*
+characterise: layout
+	$(PYTHON) scripts/characterise.py
+
+# datasheet figures from the tables in doc/
+plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * SCARF channel fixture
 
 * supply and reference, ramped from zero when supply_start is 0
-.param supply_start=1 leak=1n
+.param supply_start=1 leak=1n cdet=20p
 vdd supply 0 pwl(0 {vdd*supply_start} 10u {vdd})
 
 * supply step, up at step_at and down step_width later, 10 ns edges
@@ -16,7 +16,7 @@ rinj inj_source inj 50
 rvth vth_source vth 1k
 
 * detector with its leakage into in
-cdet in 0 20p
+cdet in 0 {cdet}
 ileak 0 in {leak}
 
 * loads

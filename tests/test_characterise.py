@@ -1,0 +1,249 @@
+# Characterisation driver tests
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import script_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "characterise.py"
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+
+sys.path.insert(0, str(SCRIPT.parent))
+import characterise  # noqa: E402
+from scarf_measure import MeasureError  # noqa: E402
+
+CDET = characterise.Sweep("cdet", ("pulse", "noise"), ("tt", "ss_hot"), "cdet", ("0", "20p"))
+PLAIN = characterise.SWEEPS[0]
+
+# 10 fC amplitudes in mV against leakage in A, 80 mV at the nominal 1 nA
+LEAKAGE = {
+    -1e-6: None, -300e-9: 70.0, -100e-9: 78.0, -30e-9: 75.0, -10e-9: 76.5, -1e-9: 79.0, 0.0: 80.5,
+    1e-9: 80.0, 10e-9: 81.0, 30e-9: 83.9, 100e-9: 84.5, 300e-9: 82.0, 1e-6: 95.0,
+}
+
+
+def progress(text):
+    print(f"characterise: {text}", flush=True)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+class ReadPointsTest(unittest.TestCase):
+    def points(self, text, sweep=CDET):
+        return {(point.bench, point.corner, point.value): point
+                for point in characterise.read_points(text, sweep)}
+
+    def test_sweep_log(self):
+        progress("figures and a failed run from a cdet sweep log")
+        points = self.points(case("cdet.log"))
+        self.assertEqual(len(points), 8)
+        self.assertEqual(points["noise", "ss_hot", "20p"].figures["enc_e"], 943.26)
+        self.assertEqual(points["noise", "tt", "0"].figures["enc_e"], 512.3)
+        self.assertEqual(points["pulse", "tt", "0"].figures["amplitude_mv"], 105.93)
+        self.assertEqual(points["pulse", "tt", "20p"].figures["peaking_ns"], 81.076)
+        failed = points["pulse", "ss_hot", "20p"]
+        self.assertTrue(failed.failed)
+        self.assertIsNone(failed.figures)
+        self.assertEqual(failed.failure, "the measure t_rise, t_fall found nothing, and other figures rest on it")
+        self.assertEqual(failed.log, "build/characterise/cdet/spec/pulse/ss_hot_cdet_20p/run.log")
+        self.assertEqual([key for key, point in points.items() if point.failed], [("pulse", "ss_hot", "20p")])
+
+    def test_plain_log(self):
+        progress("plain runs have no parameter")
+        points = self.points(case("plain.log"), PLAIN)
+        self.assertEqual(points["pulse", "ss_hot", None].figures["peaking_ns"], 98.391)
+        self.assertEqual(points["noise", "tt", None].figures["enc_e"], 887.1)
+
+    def test_garbled_logs(self):
+        progress("garbled sweep logs fail")
+        text = case("cdet.log")
+        first = text.splitlines()[0]
+        cases = {
+            "missing point": text.replace(first + "\n", ""),
+            "point twice": first + "\n" + text,
+            "value not asked for": text.replace("noise ss_hot cdet=0.0:", "noise ss_hot cdet=5p:"),
+            "other parameter": text.replace("noise ss_hot cdet=0.0:", "noise ss_hot leak=0.0:"),
+            "figure not a number": text.replace("enc_e=551.07", "enc_e=none"),
+            "figure spread over runs": text.replace("enc_e=551.07", "enc_e=550..552(sigma 1)"),
+            "figure missing": text.replace(", enc_e=551.07", ""),
+            "figure twice": text.replace("enc_e=551.07", "enc_e=551.07, enc_e=551.07"),
+            "half read": text.replace("peak=0.52117, output", "peak=0.52117, the rest, output"),
+            "no netlist line": "\n".join(line for line in text.splitlines() if not line.startswith("Not a")),
+            "core from its schematic": text.replace("scarf_disc;", "scarf_disc, scarf_core;"),
+            "empty": "",
+        }
+        for name, garbled in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaises(MeasureError):
+                    self.points(garbled)
+
+    def test_spice_numbers(self):
+        progress("SPICE numbers with suffixes")
+        for text, number in (("0", 0.0), ("0.0", 0.0), ("5p", 5e-12), ("-300n", -3e-7), ("1u", 1e-6),
+                             ("2meg", 2e6), ("1.5E-05", 1.5e-5)):
+            with self.subTest(text=text):
+                self.assertAlmostEqual(characterise.spice_number(text), number, delta=abs(number) * 1e-12)
+        for text in ("", "p5", "1x", "1..2"):
+            with self.subTest(text=text):
+                with self.assertRaises(MeasureError):
+                    characterise.spice_number(text)
+
+
+class FindingTest(unittest.TestCase):
+    def test_leakage_range(self):
+        progress("leakage limits on each side, in both orders")
+        for order in ("forward", "reversed"):
+            with self.subTest(order=order):
+                items = list(LEAKAGE.items())
+                if order == "reversed":
+                    items.reverse()
+                sides = characterise.leakage_range(dict(items))
+
+                # 100 nA is outside by 5.6 %, and 300 nA inside again must not widen the range
+                self.assertEqual(sides[1], (30e-9, 100e-9))
+
+                # -30 nA is 6.25 % low, so -100 nA at 2.5 % does not count
+                self.assertEqual(sides[-1], (-10e-9, -30e-9))
+
+    def test_leakage_band_edges(self):
+        progress("exactly 5 % is inside, a failed run is outside, a clean grid has no outside point")
+        sides = characterise.leakage_range({1e-9: 80.0, 10e-9: 84.0, 30e-9: 75.0, 100e-9: 60.0, 0.0: 76.0,
+                                            -10e-9: None, -30e-9: 80.0})
+        self.assertEqual(sides[1], (10e-9, 30e-9))
+        self.assertEqual(sides[-1], (0.0, -10e-9))
+        sides = characterise.leakage_range({1e-9: 80.0, 10e-9: 80.4, -10e-9: 79.6})
+        self.assertEqual(sides, {1: (10e-9, None), -1: (-10e-9, None)})
+
+    def test_leakage_without_nominal(self):
+        progress("no amplitude at the nominal leakage fails")
+        for amplitudes in ({10e-9: 80.0, -10e-9: 80.0}, {1e-9: None, 10e-9: 80.0}):
+            with self.assertRaises(MeasureError):
+                characterise.leakage_range(amplitudes)
+
+    def test_least_spacing(self):
+        progress("least spacing from which every wider one passes, in both orders")
+        triggers = {100: 1, 150: 2, 200: 1, 300: 2, 400: 2, 600: 2, 1000: 2}
+        for order in ("forward", "reversed"):
+            with self.subTest(order=order):
+                items = list(triggers.items())
+                if order == "reversed":
+                    items.reverse()
+                records = {spacing: {"triggers": count} for spacing, count in items}
+                self.assertEqual(characterise.least_spacing(records, lambda record: record["triggers"] == 2), 300)
+        records = {100: {"triggers": 2}, 200: None, 300: {"triggers": 2}}
+        self.assertEqual(characterise.least_spacing(records, lambda record: record["triggers"] == 2), 300)
+        records = {100: {"triggers": 2}, 300: {"triggers": 3}}
+        self.assertIsNone(characterise.least_spacing(records, lambda record: record["triggers"] == 2))
+
+    def test_line_fit(self):
+        progress("line fits with and without intercept")
+        charges = (1.0, 25.75, 50.5, 75.25, 100.0)
+
+        # These residuals are orthogonal to the line on charges, so the fit keeps 7.9 mV/fC and 0.5 mV
+        residuals = (2.25, -4.0, 1.0, 1.0, -0.25)
+        for sign in (1, -1):
+            for order in ("forward", "reversed"):
+                with self.subTest(sign=sign, order=order):
+                    points = [(charge, 0.5 + 7.9 * charge + sign * residual)
+                              for charge, residual in zip(charges, residuals)]
+                    if order == "reversed":
+                        points.reverse()
+                    slope, intercept, found, worst = characterise.line_fit(points)
+                    self.assertAlmostEqual(slope, 7.9, places=9)
+                    self.assertAlmostEqual(intercept, 0.5, places=9)
+                    self.assertEqual(points[worst][0], 25.75)
+                    self.assertAlmostEqual(found[worst], sign * -4.0, places=9)
+
+        # Through the origin the slope is sum(q a) / sum(q^2)
+        points = [(charge, 2.0 + 8.0 * charge) for charge in charges]
+        slope, intercept, found, worst = characterise.line_fit(points, through_origin=True)
+        expected = sum(q * a for q, a in points) / sum(q * q for q, _ in points)
+        self.assertAlmostEqual(slope, expected, places=12)
+        self.assertEqual(intercept, 0.0)
+        self.assertEqual(points[worst][0], 1.0)
+        self.assertAlmostEqual(found[worst], 10.0 - expected, places=9)
+        with self.assertRaises(MeasureError):
+            characterise.line_fit([(1.0, 8.0), (2.0, 16.0), (2.0, 16.1)])
+
+
+class NamesTest(unittest.TestCase):
+    def test_schematic_names(self):
+        progress("extracted devices named after the schematic")
+        names = characterise.schematic_names(CASES / "extracted.spice", [CASES / "schematic.spice"], top="core")
+        self.assertEqual(names, {
+            "x0": "xamp.xm1",
+            "x1": "xamp.xmload",
+            "x2": "xamp.xmcas",
+            "x3": "xamp.xrd1",
+            "x4": "xamp.xrd2",
+            "x5": "xamp.xmtop",
+            "x6": "xnet.xmpz (3 in parallel)",
+            "x7": "xnet.xrx",
+        })
+
+    def test_missing_top(self):
+        progress("a schematic without the top cell fails")
+        with self.assertRaises(MeasureError):
+            characterise.schematic_names(CASES / "extracted.spice", [CASES / "schematic.spice"], top="scarf_core")
+
+    def test_breakdown(self):
+        progress("ENC breakdown of a real noise run")
+        rows, total = characterise.read_breakdown(CASES / "noise_post.log")
+        self.assertEqual(total, 943.256)
+        self.assertEqual(rows[0], ("xcore.x0", 746.9, 603.8, 439.5))
+        self.assertEqual(rows[2], ("xshaper.xms1", 221.5, 201.9, 91.0))
+        self.assertEqual(rows[-1], ("others (241 devices)", 213.7, 196.7, 82.5))
+        self.assertEqual(len(rows), 16)
+
+    def test_garbled_breakdown(self):
+        progress("a breakdown without its others or enc_e line fails")
+        text = case("noise_post.log")
+        with tempfile.TemporaryDirectory() as scratch:
+            path = Path(scratch) / "post.log"
+            for name, garbled in (("no others", "\n".join(line for line in text.splitlines()
+                                                          if not line.startswith("others"))),
+                                  ("no enc_e", text.replace("enc_e = ", "enc = ")),
+                                  ("empty", "")):
+                with self.subTest(case=name):
+                    path.write_text(garbled)
+                    with self.assertRaises(MeasureError):
+                        characterise.read_breakdown(path)
+
+
+class ScriptTest(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = Path(self.scratch.name)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def expect_failure(self, *arguments):
+        result = script_runner.run_script(SCRIPT, "--reuse", "--build", self.folder, "--output", self.folder,
+                                          *arguments)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
+        self.assertFalse((self.folder / "characterisation_cdet.csv").exists())
+        return result.stderr
+
+    def test_missing_log(self):
+        progress("reusing runs that are not there fails")
+        self.assertIn("plain.log", self.expect_failure())
+
+    def test_garbled_log(self):
+        progress("reusing a garbled log fails")
+        (self.folder / "plain.log").write_text(case("plain.log").replace("enc_e=887.1", "enc_e=8871.O"))
+        self.assertIn("enc_e", self.expect_failure())
+
+    def test_bad_option(self):
+        progress("an unknown option fails")
+        self.expect_failure("--corners", "tt")
+
+
+if __name__ == "__main__":
+    unittest.main()

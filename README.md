@@ -80,6 +80,9 @@ sink at 421 e and the PMOS source at 387 e.
 The crossings of the ranges and 30 mismatch samples run outside CI, by `make crossings`
 and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
 Every row holds at the five crossings. Every mismatch sample holds.
+The datasheet sweeps (ENC, gain and peaking time against detector capacitance, the leakage
+range, double-pulse resolution and linearity in 1 fC steps) also run outside CI, by
+`make characterise`, and their results are in `doc/characterisation.rst`.
 
 ## Running it
 
@@ -96,6 +99,8 @@ everything that failed is on the pending list.
 | `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
 | `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
 | `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
+| `make characterise` | runs the datasheet sweeps on the extracted core (detector capacitance, leakage, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
+| `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
 took 8 min 47 s.
@@ -118,12 +123,12 @@ took 8 min 47 s.
 |---|---|
 | `cells/` | one subcircuit a file: `scarf_csa`, `scarf_pz`, `scarf_shaper`, `scarf_disc`, `scarf_bias`, and the levels above them, `scarf_core` and `scarf_channel` |
 | `benches/` | plain ngspice decks, one a bench, with the shared channel and loop fixtures |
-| `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown), the sweep table and the test run |
+| `scripts/` | figures computed outside ngspice (bad hits, linearity fit, settling time, noise breakdown), the sweep table, the characterisation driver, the datasheet plots and the test run |
 | `sweeps/` | the crossing and mismatch configurations, which CI does not run |
-| `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts, their recorded inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `layout/` | the core's Magic drawing script, its extraction script and netlist merger, and the picture script |
-| `doc/` | the design review table, the design notes, the crossing and mismatch results and the picture of the drawn core |
+| `doc/` | the design review table, the design notes, the crossing, mismatch and characterisation results, the datasheet figures and the picture of the drawn core |
 
 The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
 which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
