@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test layout crossings mismatch records clean
+.PHONY: sim test layout crossings mismatch records characterise plots clean
 
 # chain bench at the typical corner
 sim:
@@ -48,6 +48,14 @@ records: layout
 	done; wait
 	$(PYTHON) scripts/model_records.py $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/spec/model/$(corner)) \
 		--output doc/records.rst --baseline-csv doc/records_baseline.csv --command "make records"
+
+# datasheet sweeps on the extracted core, written to doc/characterisation*
+characterise: layout
+	$(PYTHON) scripts/characterise.py
+
+# datasheet figures from the tables in doc/
+plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -111,8 +111,8 @@ Pulse shape
 
 .. image:: pulse_shapes.png
 
-The pulse peaks 81 ns after the charge arrives at tt and returns to its baseline within
-about 400 ns. Its height is proportional to the charge from 1 to 100 fC. The peaking time
+The pulse peaks 81 ns after the charge arrives at tt and is back at its baseline about
+400 ns after it. Its height is proportional to the charge from 1 to 100 fC. The peaking time
 and gain move with the corners as the figure below shows. The peaking time follows the RC
 corner of the shaper and the pole-zero network, and the gain follows the MIM corner of Cs.
 
@@ -280,14 +280,33 @@ Noise
 
 .. image:: enc_breakdown.png
 
-NOISE_TEXT
+The ENC at 20 pF is an estimate from ``.noise`` of the whole channel, integrated from 100 Hz
+to 1 GHz at ``out`` and divided by the gain of a 10 fC hit. At ss_hot it is 943 e rms
+(run G). The input device M1 gives 747 e of it (604 e thermal, 440 e 1/f), Rx 354 e, the
+shaper's input device 222 e, the CSA's PMOS source 182 e, and each of its four degeneration
+resistors and the shaper's Rs 95 e. The ENC rises by about 20 e per pF of detector
+capacitance, from 494 e at 0 pF to 1083 e at 30 pF at tt (``make characterise``).
 
 Rate
 ----
 
 .. image:: baseline_rate.png
 
-RATE_TEXT
+The channel is DC coupled from ``in`` to ``out``, and the pole-zero network brings each
+pulse back to its baseline, so that a second hit 400 ns after a first of the same charge
+reads within 0.11 % of a lone hit at tt (``make characterise``). At 250 kHz on average, with charges
+spread evenly from 1 to 100 fC, the level of ``out`` under each arriving hit is 0.37 mV over
+the quiet baseline at tt and 0.28 mV at ss_hot, and rises to 2.4 mV at 1 MHz. 9.0 % of the
+hits at tt (9.6 % at ss_hot) land on the tail of an earlier pulse and peak more than 5 %
+off their charge. The mean of ``out`` over the record is 14.3 mV over the baseline at tt,
+most of it the area of the pulses themselves, which is the shift that an AC-coupled stage
+after ``out`` would see.
+
+With the noise on, 210 of the 2468 hits of 2 fC or more at tt arrive while ``trig`` is still
+high from an earlier pulse and give no edge of their own, and 6 arrive within 19 ns of the
+next hit and share its edge. No other hit is lost, and no trigger is doubled or spurious.
+These figures come from the model (``make records``), and the figure above plots the
+baseline shift against the rate at both corners.
 
 Layout
 ------
