@@ -561,3 +561,32 @@ pole-zero branch instead of eight, in the schematic and the device table alike. 
 is then 4 against Cpz's 8, the branch's slow current falls to half, and the tail under the
 pulse reaches 1.48 % of the peak at tt and 1.87 % at ff_cold against the undershoot row's
 1 %, in single ``undershoot`` runs on the patched and extracted core.
+
+Leakage beyond the specified 1 nA
+---------------------------------
+
+The first leakage sweep for the datasheet ran the ``pulse`` bench with the leakage in the DC
+operating point and a hit 1 us later. At tt it reported the gain 7.1 % high with 3 nA drawn
+out of ``in`` and 27.6 % high with 10 nA. In those runs ``out`` was still moving at the hit:
+the peak was found 514 ns after the hit at -3 nA. At ss_hot the runs with 50 nA and more
+into ``in`` found no working operating point at all, with ``in`` at tens of kilovolts through
+ngspice's gmin, while the same decks started from a node set on ``in`` gave the gain 1.2 and
+3.1 % high.
+
+A 300 us power-up run at tt shows the cause on the side of leakage out of ``in``. With 1 nA
+either way ``out`` settles within 0.05 mV. With 3 nA out of ``in`` it swings between 0.31 and
+0.52 V, and with 10 nA between 0.22 and 0.55 V. Mf must then carry the leakage from
+``csa_out`` to ``in``, so ``csa_out`` stands tens of millivolts above ``vref``. The start-up
+assist reads that as a charged Cf, lifts the common gate, discharges Cf, lets go, and starts
+again. The specification asks for 1 nA, which holds at every corner in both directions
+(row ``startup``), but the margin at tt lies between 1 and 3 nA. The fix is a higher trip
+point of the assist, and it needs the core redrawn, so it is left for a later version and
+stated in the datasheet.
+
+The leakage sweep now runs the ``leakage_startup`` bench, which powers the channel up with
+the leakage rising alongside the supply, hits it 200 us later, and reports how far ``out``
+spreads over the 50 us before the hit. A point where it spreads by more than 2 mV counts as
+outside the 5 % band. The leakage rises with the supply because a fixed current at zero
+supply drives ``in`` to kilovolts through gmin before anything is biased, which no detector
+can do. A first version of the bench, with the fixture's fixed source, showed exactly that at
+tt with 50 nA and more.

@@ -21,6 +21,7 @@ JOBS = 4
 TEST_CHARGE_FC = 10
 NOMINAL_LEAK = 1e-9
 GAIN_TOLERANCE = 0.05
+RIPPLE_MV = 2.0
 FULL_SCALE_MV = 800
 
 CDET_PF = (0, 5, 10, 15, 20, 25, 30)
@@ -34,6 +35,7 @@ FIGURES = {
     "noise": ("enc_e",),
     "double_pulse": ("single_mv", "second_mv", "second_error_pct", "triggers"),
     "pulse_shape": ("amplitude_mv",),
+    "leakage_startup": ("amplitude_mv", "baseline_mv", "in_v", "ripple_mv"),
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -49,7 +51,7 @@ SWEEPS = (
     Sweep("plain", ("pulse", "noise"), ("tt", "ss_hot"), None, (None,)),
     Sweep("cdet", ("pulse", "noise"), ("tt", "ss_hot"), "cdet",
           tuple(spice_text(value, "p") for value in CDET_PF)),
-    Sweep("leakage", ("pulse",), ("tt", "ss_hot"), "leak",
+    Sweep("leakage", ("leakage_startup",), ("tt", "ss_hot"), "leak_ramped",
           tuple(spice_text(value, "n") for value in LEAK_NA)),
     Sweep("double_pulse", ("double_pulse",), ("tt",), "spacing",
           tuple(spice_text(value, "n") for value in SPACING_NS)),
@@ -162,7 +164,7 @@ def within_band(amplitude, reference, tolerance=GAIN_TOLERANCE):
 # Walk away from the nominal leakage on each side, up to the first point outside the band
 def leakage_range(amplitudes, nominal=NOMINAL_LEAK, tolerance=GAIN_TOLERANCE):
     reference = amplitudes.get(nominal)
-    if reference is None or reference <= 0:
+    if reference is None or not reference > 0:
         raise MeasureError(f"no usable amplitude at the nominal leakage {nominal:g} A")
     sides = {}
     for sign in (1, -1):
@@ -485,9 +487,15 @@ class Characterisation:
         _, points = self.run(sweep)
         rows, changes, limits, excused = [], {}, [], set()
         for corner in sweep.corners:
-            pulses = by_value(points, "pulse", corner)
-            amplitudes = {spice_number(value): None if point.failed else point.figures["amplitude_mv"]
-                          for value, point in pulses.items()}
+            pulses = by_value(points, "leakage_startup", corner)
+            ripples = {spice_number(value): None if point.failed else point.figures["ripple_mv"]
+                       for value, point in pulses.items()}
+            heights = {spice_number(value): None if point.failed else point.figures["amplitude_mv"]
+                       for value, point in pulses.items()}
+
+            # A point whose out still moves before the hit has no gain to speak of
+            amplitudes = {leak: height if height is None or ripples[leak] <= RIPPLE_MV else math.nan
+                          for leak, height in heights.items()}
             sides = leakage_range(amplitudes)
             reference = amplitudes[NOMINAL_LEAK]
 
@@ -498,34 +506,47 @@ class Characterisation:
                         if point.failed and sign * (spice_number(value) - outside) > 0:
                             excused.add((point.bench, point.corner, value))
                 side = "into in" if sign > 0 else "out of in"
+                reason = ""
+                if outside is not None and amplitudes[outside] is None:
+                    reason = " (run failed)"
+                elif outside is not None and math.isnan(amplitudes[outside]):
+                    reason = f" (out moves by {ripples[outside]:.0f} mV)"
                 limits.append([corner, side, leak_text(inside),
-                               "none in the grid" if outside is None else
-                               leak_text(outside) + (" (run failed)" if amplitudes[outside] is None else "")])
+                               "none in the grid" if outside is None else leak_text(outside) + reason])
 
             for value, leak_na in zip(sweep.values, LEAK_NA):
-                amplitude = amplitudes[spice_number(value)]
+                leak = spice_number(value)
+                amplitude, ripple = heights[leak], ripples[leak]
                 change = None if amplitude is None else 100 * (amplitude / reference - 1)
-                within = "failed" if change is None else "yes" if within_band(amplitude, reference) else "no"
-                rows.append([corner, leak_na, printed(amplitude), fixed(change, 2), within])
-                changes[corner, leak_na] = (printed(amplitude), fixed(change, 2))
+                if change is None:
+                    within = "failed"
+                elif ripple > RIPPLE_MV:
+                    within = "no, out not settled"
+                else:
+                    within = "yes" if within_band(amplitude, reference) else "no"
+                rows.append([corner, leak_na, printed(amplitude), fixed(change, 2), printed(ripple), within])
+                changes[corner, leak_na] = (printed(amplitude), fixed(change, 2), printed(ripple))
         self.fail(sweep, points, excused)
 
         self.write("characterisation_leakage.csv", csv_text(
-            self.comment(sweep.corners), ["corner", "leak_na", "amplitude_mv", "change_pct", "within_5pct"], rows))
+            self.comment(sweep.corners),
+            ["corner", "leak_na", "amplitude_mv", "change_pct", "ripple_mv", "within_5pct"], rows))
         for side in ("into in", "out of in"):
             self.summary.append([f"Leakage {side}, last point inside 5 %",
                                  *(limit[2] + (", the next run failed" if limit[3].endswith("(run failed)") else "")
                                    for corner in sweep.corners for limit in limits
                                    if limit[0] == corner and limit[1] == side)])
-        shown = [[f"{leak_na}", *(changes[corner, leak_na][k] for corner in sweep.corners for k in range(2))]
+        shown = [[f"{leak_na}", *(changes[corner, leak_na][k] for corner in sweep.corners for k in range(3))]
                  for leak_na in LEAK_NA]
         header = ["Leak (nA)"] + [f"{name} {corner}" for corner in sweep.corners
-                                  for name in ("Amplitude (mV)", "Change (%)")]
+                                  for name in ("Amplitude (mV)", "Change (%)", "Spread of out (mV)")]
         failed = any(row[-1] == "failed" for row in rows)
         self.sections.append(section("Leakage current", (
-            f"The fixture's ``leak`` current flows into ``in`` (negative values flow out of it). The "
-            f"``pulse`` bench gives the {TEST_CHARGE_FC} fC amplitude at each grid point, and the change is "
-            f"taken against the nominal 1 nA at the same corner. The band is "
+            f"The ``leakage_startup`` bench powers the channel up with the leakage rising alongside the "
+            f"supply, into ``in`` (negative values flow out of it), and gives the {TEST_CHARGE_FC} fC "
+            f"amplitude of a hit 200 us later at each grid point. The change is taken against the "
+            f"nominal 1 nA at the same corner. A point where ``out`` spreads over more than "
+            f"{RIPPLE_MV:g} mV in the 50 us before the hit has not settled and counts as outside. The band is "
             f"{100 * GAIN_TOLERANCE:g} %, and each side's limit is the last grid point before the first one "
             "outside it. The data is in ``doc/characterisation_leakage.csv``.\n\n"
             + rst_table(["Corner", "Leakage", "Last point inside 5 %", "First point outside"], limits)

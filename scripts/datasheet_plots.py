@@ -120,8 +120,7 @@ def capacitance(output):
 # Peaking time and gain at the four corners of a signoff run
 def corners(values_path, limits_path, output):
     if not values_path.is_file():
-        print(f"skipped corners.png: no {values_path}, which signoff run signoff/scarf.toml leaves")
-        return
+        raise MeasureError(f"no {values_path}, which signoff run signoff/scarf.toml leaves")
     limits = tomllib.loads(measure.read_text(limits_path))
     order = [corner["name"] for corner in limits.get("corner", [])]
     bounds = {row["name"]: (row.get("min"), row.get("max"), row.get("unit", "")) for row in limits.get("spec", [])}
@@ -186,21 +185,21 @@ def enc_devices(output):
     save(figure, output, "enc_devices.png")
 
 
-# Baseline shift against hit rate, once its records are there
+# Baseline shift against hit rate, from the model's records at each corner
 def baseline_rate(output):
     path = output / "records_baseline.csv"
-    if not path.is_file():
-        print(f"skipped baseline_rate.png: no {path.name} yet")
-        return
-    rows = read_table(path, ["rate_khz", "baseline_shift_mv"])
-    points = sorted((value(row, "rate_khz", path), value(row, "baseline_shift_mv", path)) for row in rows)
+    rows = read_table(path, ["corner", "rate_khz", "baseline_shift_mv"])
     figure, axes = new_figure()
-    axes.plot(*zip(*points), "o-", color="tab:blue")
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        points = sorted((value(row, "rate_khz", path), value(row, "baseline_shift_mv", path))
+                        for row in rows if row["corner"] == corner)
+        axes.plot(*zip(*points), "o-", color=CORNER_COLOURS.get(corner), label=corner)
     axes.set_xscale("log")
-    axes.set_xlabel("hit rate (kHz)")
-    axes.set_ylabel("baseline shift (mV)")
-    axes.set_title("Baseline shift against hit rate")
-    footer(figure, f"from {path.name}")
+    axes.set_xlabel("average hit rate (kHz)")
+    axes.set_ylabel("level of out under each hit (mV)")
+    axes.set_title("Baseline shift against hit rate, 1 to 100 fC")
+    axes.legend()
+    footer(figure, "make records, real-number model fitted on the extracted core")
     save(figure, output, "baseline_rate.png")
 
 

@@ -119,9 +119,18 @@ class FindingTest(unittest.TestCase):
         sides = characterise.leakage_range({1e-9: 80.0, 10e-9: 80.4, -10e-9: 79.6})
         self.assertEqual(sides, {1: (10e-9, None), -1: (-10e-9, None)})
 
+    def test_unsettled_point_is_outside(self):
+        progress("a point whose out has not settled ends the range on its side")
+        nan = float("nan")
+        sides = characterise.leakage_range({1e-9: 80.0, -1e-9: 80.2, -3e-9: nan, -10e-9: 80.1,
+                                            10e-9: 80.3})
+        self.assertEqual(sides[-1], (-1e-9, -3e-9))
+        self.assertEqual(sides[1], (10e-9, None))
+
     def test_leakage_without_nominal(self):
         progress("no amplitude at the nominal leakage fails")
-        for amplitudes in ({10e-9: 80.0, -10e-9: 80.0}, {1e-9: None, 10e-9: 80.0}):
+        for amplitudes in ({10e-9: 80.0, -10e-9: 80.0}, {1e-9: None, 10e-9: 80.0},
+                           {1e-9: float("nan"), 10e-9: 80.0}):
             with self.assertRaises(MeasureError):
                 characterise.leakage_range(amplitudes)
 

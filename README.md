@@ -102,8 +102,8 @@ The long records run on the model, by `make records`, and their results are in
 `doc/records.rst`. At 250 kHz on average with charges from 1 to 100 fC, the level of `out`
 under each arriving hit is 0.37 mV over the baseline at tt and 0.28 mV at ss_hot, and 9.0 %
 and 9.6 % of the hits peak more than 5 % off their charge. No trigger is lost, doubled or
-spurious with the noise on. The model runs 55 to 61 times faster than the extracted
-channel.
+spurious with the noise on. The model ran 50 times faster than the extracted channel at tt
+and 39 times at ss_hot, in wall-clock time on a shared machine.
 
 ## Running it
 
