@@ -28,7 +28,6 @@ meas tran baseline find v(out) at=199.9u
 meas tran peak max v(out) from=200u to=201u
 let amplitude_mv = (peak - baseline)*1000
 let baseline_mv = baseline*1000
-echo "in_v = $&in_v"
 echo "baseline_mv = $&baseline_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "amplitude_mv = $&amplitude_mv"

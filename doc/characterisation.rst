@@ -15,10 +15,10 @@ These tables come from ``make characterise``, which runs ``scripts/characterise.
      - 943
    * - Leakage into in, last point inside 5 %
      - 100 nA
-     - 30 nA, the next run failed
+     - 100 nA
    * - Leakage out of in, last point inside 5 %
      - -1 nA
-     - -100 nA
+     - -3 nA
    * - Double pulse, least spacing for two triggers (ns)
      - 300
      - not run
@@ -97,7 +97,7 @@ ENC comes from the ``noise`` bench (an estimate from ``.noise``), and gain and p
 Leakage current
 ===============
 
-The fixture's ``leak`` current flows into ``in`` (negative values flow out of it). The ``pulse`` bench gives the 10 fC amplitude at each grid point, and the change is taken against the nominal 1 nA at the same corner. The band is 5 %, and each side's limit is the last grid point before the first one outside it. The data is in ``doc/characterisation_leakage.csv``.
+The ``leakage_startup`` bench powers the channel up with the leakage rising alongside the supply, into ``in`` (negative values flow out of it), and gives the 10 fC amplitude of a hit 200 us later at each grid point. The change is taken against the nominal 1 nA at the same corner. A point where ``out`` spreads over more than 2 mV in the 50 us before the hit has not settled and counts as outside. The band is 5 %, and each side's limit is the last grid point before the first one outside it. The data is in ``doc/characterisation_leakage.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -113,15 +113,15 @@ The fixture's ``leak`` current flows into ``in`` (negative values flow out of it
    * - tt
      - out of in
      - -1 nA
-     - -3 nA
+     - -3 nA (out moves by 240 mV)
    * - ss_hot
      - into in
-     - 30 nA
-     - 50 nA (run failed)
+     - 100 nA
+     - 300 nA
    * - ss_hot
      - out of in
-     - -100 nA
-     - -300 nA
+     - -3 nA
+     - -10 nA (out moves by 185 mV)
 
 .. list-table::
    :header-rows: 1
@@ -129,85 +129,115 @@ The fixture's ``leak`` current flows into ``in`` (negative values flow out of it
    * - Leak (nA)
      - Amplitude (mV) tt
      - Change (%) tt
+     - Spread of out (mV) tt
      - Amplitude (mV) ss_hot
      - Change (%) ss_hot
+     - Spread of out (mV) ss_hot
    * - -1000
-     - 0.002976
+     - 0.002982
      - -100.00
-     - 0.003977
+     - 2e-05
+     - 0.003986
      - -99.99
+     - 1.9e-05
    * - -300
-     - 381.75
-     - 385.64
-     - 68.77
-     - -9.89
+     - -189.64
+     - -340.86
+     - 453.31
+     - 6.2964
+     - -91.76
+     - 197.61
    * - -100
-     - 215.82
-     - 174.56
-     - 73.915
-     - -3.15
+     - 78.649
+     - -0.11
+     - 665.27
+     - 78.076
+     - 2.13
+     - 197.71
    * - -30
-     - 201
-     - 155.70
-     - 74.161
-     - -2.82
+     - 78.254
+     - -0.61
+     - 615.01
+     - 156.53
+     - 104.76
+     - 252.25
    * - -10
-     - 100.26
-     - 27.55
-     - 75.067
-     - -1.64
+     - 77.82
+     - -1.16
+     - 358.36
+     - 76.273
+     - -0.22
+     - 184.97
    * - -3
-     - 84.219
-     - 7.14
-     - 75.637
-     - -0.89
+     - 77.735
+     - -1.27
+     - 239.94
+     - 75.75
+     - -0.91
+     - 0.0879
    * - -1
-     - 77.51
-     - -1.40
-     - 75.406
-     - -1.19
+     - 77.638
+     - -1.39
+     - 0.0417
+     - 75.528
+     - -1.20
+     - 0.0977
    * - 0
-     - 78.51
+     - 78.639
      - -0.12
-     - 76.362
-     - 0.06
+     - 0.0416
+     - 76.525
+     - 0.11
+     - 0.097
    * - 1
-     - 78.607
+     - 78.734
      - 0.00
-     - 76.316
+     - 0.0414
+     - 76.444
      - 0.00
+     - 0.0966
    * - 10
-     - 78.634
+     - 78.758
      - 0.03
-     - 76.207
-     - -0.14
+     - 0.043
+     - 76.327
+     - -0.15
+     - 0.0995
    * - 30
-     - 79.254
-     - 0.82
-     - 76.644
-     - 0.43
+     - 79.386
+     - 0.83
+     - 0.0445
+     - 76.766
+     - 0.42
+     - 0.1034
    * - 50
-     - 79.988
+     - 80.121
      - 1.76
-     - failed
-     - failed
+     - 0.0447
+     - 77.38
+     - 1.22
+     - 0.1038
    * - 100
-     - 81.655
-     - 3.88
-     - failed
-     - failed
+     - 81.781
+     - 3.87
+     - 0.0443
+     - 78.83
+     - 3.12
+     - 0.1031
    * - 300
-     - 86.467
-     - 10.00
-     - failed
-     - failed
+     - 86.619
+     - 10.01
+     - 0.042
+     - 83.045
+     - 8.64
+     - 0.0982
    * - 1000
-     - failed
-     - failed
+     - 94.257
+     - 19.72
+     - 0.036
      - 0.002
      - -100.00
-
-A failed run counts as outside the band, and the Failures section gives its reason.
+     - 0
 
 Double-pulse resolution
 =======================
@@ -395,7 +425,7 @@ Commands
 
    signoff sim signoff/scarf.toml pulse noise --corner tt,ss_hot -j 4 --out build/characterise/plain
    signoff sim signoff/scarf.toml pulse noise --corner tt,ss_hot -j 4 --out build/characterise/cdet --at cdet=0,5p,10p,15p,20p,25p,30p
-   signoff sim signoff/scarf.toml pulse --corner tt,ss_hot -j 4 --out build/characterise/leakage --at leak=-1000n,-300n,-100n,-30n,-10n,-3n,-1n,0,1n,10n,30n,50n,100n,300n,1000n
+   signoff sim signoff/scarf.toml leakage_startup --corner tt,ss_hot -j 4 --out build/characterise/leakage --at leak_ramped=-1000n,-300n,-100n,-30n,-10n,-3n,-1n,0,1n,10n,30n,50n,100n,300n,1000n
    signoff sim signoff/scarf.toml double_pulse --corner tt -j 4 --out build/characterise/double_pulse --at spacing=100n,150n,200n,300n,400n,600n,1000n
    signoff sim signoff/scarf.toml pulse_shape --corner tt -j 4 --out build/characterise/pulse_shape --at q=1f,2f,5f,10f,20f,50f,100f
    signoff sim signoff/scarf.toml pulse --corner tt -j 4 --out build/characterise/linearity --at q=1f,...,100f
@@ -403,10 +433,5 @@ Commands
 Failures
 ========
 
-* pulse at tt leak=1000n: the measure t_rise, t_fall found nothing, and other figures rest on it (its run.log has in at 1e+06 V before the hit, a false operating point), past the first point outside the band, so the limit stands
-* pulse at ss_hot leak=50n: the measure t_rise, t_fall found nothing, and other figures rest on it (its run.log has in at 4.98e+04 V before the hit, a false operating point)
-* pulse at ss_hot leak=100n: the measure t_rise, t_fall found nothing, and other figures rest on it (its run.log has in at 9.92e+04 V before the hit, a false operating point)
-* pulse at ss_hot leak=300n: the measure t_rise, t_fall found nothing, and other figures rest on it (its run.log has in at 2.93e+05 V before the hit, a false operating point)
-
-``make characterise`` ends with an error because of the 3 failures that are not past a limit.
+Every simulation gave its figures.
 

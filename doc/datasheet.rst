@@ -12,7 +12,7 @@ copy biased from one reference current.
 * Linear within 0.14 % of 800 mV from 1 to 100 fC
 * Pole-zero cancellation by eight matched copies of the MOS feedback resistor, with an
   undershoot under 0.03 % of the peak
-* Self-trigger with 4 mV of hysteresis, trigger delay under 86 ns for 2 fC
+* Self-trigger with 3 to 5 mV of hysteresis, trigger delay under 86 ns for 2 fC
 * 5.1 mW from 1.8 V, core area 0.16 mm\ :sup:`2`
 * A real-number SystemVerilog model, fitted to the transistors at each corner, for chip
   simulation
@@ -61,7 +61,7 @@ Ports
    * - ``in``
      - input
      - about 0.6 V DC
-     - detector anode, positive charge only
+     - detector electrode, positive charge only
    * - ``inj``
      - input
      - a step of Q / 100 fF
@@ -92,7 +92,7 @@ up at -40 C and 1.62 V (row ``startup``, run G).
 
 Connect the detector directly to ``in``. The channel is characterised at 20 pF with 1 nA of
 leakage into ``in``, and the tables below give gain, peaking and ENC from 0 to 30 pF. Keep
-the leakage within the range of the leakage table, because the feedback resistor carries it.
+the leakage between 1 nA out of ``in`` and 100 nA into it (see the leakage section below).
 
 Set ``vth`` through a source of 1 kohm or less, at the baseline of ``out`` plus the
 threshold charge times the gain. The baseline is not trimmed: it lies between 0.39 and
@@ -113,8 +113,9 @@ Pulse shape
 
 The pulse peaks 81 ns after the charge arrives at tt and is back at its baseline about
 400 ns after it. Its height is proportional to the charge from 1 to 100 fC. The peaking time
-and gain move with the corners as the figure below shows. The peaking time follows the RC
-corner of the shaper and the pole-zero network, and the gain follows the MIM corner of Cs.
+and gain move with the corners as the figure below shows (run G). The peaking time follows
+the RC corner of the shaper and the pole-zero network, from 64.7 ns at ff_cold to 98.4 ns at
+ss_hot, while the gain stays between -3.2 and +4.2 % of its typical value.
 
 .. image:: corners.png
 
@@ -196,9 +197,9 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - 26.1
      - at least 10 (project row)
      - extracted core, run G
-   * - Start-up at -40 C and 1.62 V, leakage into and out of ``in`` (us)
+   * - Start-up at -40 C and 1.62 V, 1 nA into and out of ``in`` (us)
      - 117
-     - 126
+     - 126 and 129
      - 139
      - at most 200
      - extracted core, run G
@@ -260,16 +261,97 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
 Detector capacitance
 --------------------
 
-.. image:: detector_capacitance.png
+.. image:: cdet_enc.png
 
-CDET_TABLE
+.. image:: cdet_gain.png
+
+.. image:: cdet_peaking.png
+
+The CSA's pole and the pole-zero branch both slow down as the detector capacitance grows,
+so the gain falls and the peaking time rises with it. The table gives the points of the
+figures, from the ``noise`` and ``pulse`` benches with the detector capacitance swept
+(``make characterise``, extracted core). The 20 pF points equal those of run G.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Cdet (pF)
+     - ENC tt (e)
+     - ENC ss_hot (e)
+     - Gain tt (mV/fC)
+     - Gain ss_hot (mV/fC)
+     - Peaking tt (ns)
+     - Peaking ss_hot (ns)
+   * - 0
+     - 494
+     - 532
+     - 10.59
+     - 9.86
+     - 64.9
+     - 78.5
+   * - 5
+     - 591
+     - 632
+     - 9.75
+     - 9.20
+     - 70.0
+     - 84.6
+   * - 10
+     - 690
+     - 736
+     - 9.03
+     - 8.62
+     - 74.2
+     - 89.8
+   * - 15
+     - 789
+     - 839
+     - 8.40
+     - 8.10
+     - 77.9
+     - 94.4
+   * - 20
+     - 887
+     - 943
+     - 7.86
+     - 7.63
+     - 81.1
+     - 98.4
+   * - 25
+     - 985
+     - 1047
+     - 7.38
+     - 7.22
+     - 83.9
+     - 102.0
+   * - 30
+     - 1083
+     - 1150
+     - 6.96
+     - 6.85
+     - 86.5
+     - 105.2
 
 Leakage, double pulses and supply
 ---------------------------------
 
-LEAKAGE_TEXT
+The feedback resistor Mf carries the detector's leakage, so the leakage sets the level of
+``csa_out`` and, through the pole-zero copies, the baseline of ``out`` (about 1.2 mV per nA
+into ``in`` at tt). The 10 fC gain stays within 5 % of its value at 1 nA for leakage into
+``in`` up to 100 nA at tt (+3.9 %) and at ss_hot (+3.1 %), and leaves the band at 300 nA.
+Leakage out of ``in`` is limited to 1 nA at tt and 3 nA at ss_hot. Beyond that, Mf holds
+``csa_out`` above ``vref``, the start-up assist takes this for a charged Cf, and the channel
+pulses by itself, with ``out`` swinging by 0.2 V or more. These figures come from the
+``leakage_startup`` bench, which powers the channel up with the leakage rising alongside the
+supply and hits it 200 us later (``make characterise``, extracted core, grid 1, 3, 10, 30,
+100, 300 and 1000 nA each way).
 
-DOUBLE_PULSE_TEXT
+Two hits of 10 fC at tt give two triggers when they are 300 ns apart, and the second then
+reads 0.96 % high. At 200 ns they give one trigger and the second reads 7.0 % high. The
+sweep's spacings were 100, 150, 200, 300, 400, 600 and 1000 ns, so the double-pulse
+resolution lies between 200 and 300 ns for both the triggers and a second peak within 5 %
+(``make characterise``, extracted core).
 
 A 10 mV step on ``vdd`` with 10 ns edges moves ``out`` by 0.75 to 1.98 mV over the corners,
 with no trigger (project rows ``supply_step_excursion`` and ``supply_step_triggers``,
@@ -278,7 +360,7 @@ run G).
 Noise
 -----
 
-.. image:: enc_breakdown.png
+.. image:: enc_devices.png
 
 The ENC at 20 pF is an estimate from ``.noise`` of the whole channel, integrated from 100 Hz
 to 1 GHz at ``out`` and divided by the gain of a 10 fC hit. At ss_hot it is 943 e rms
@@ -463,12 +545,15 @@ model/scarf_channel_tb.sv``, and run ``vvp`` with ``+hits=FILE``, a list of
 ``time_ns charge_fc`` lines. The testbench writes ``out`` and ``trig`` (``+wave=FILE``) and
 each hit's level and peak with the edges of ``trig`` (``+events=FILE``).
 
-The model is linear. It has no swing limit, no large-signal behaviour of Mf (whose tail
-after 100 fC differs from the small-signal one), no supply or temperature dependence within
+The model is linear. Against the transistors' peaks in 1 fC steps from 1 to 100 fC at tt
+(``make characterise``), the model's peaks (gain 7.884 mV/fC, ``make records``) lie 0.29 to
+0.33 % high, so the transistors' own nonlinearity of 0.024 % adds little. The model has no
+swing limit, no large-signal behaviour of Mf, no supply or temperature dependence within
 one set of parameters, no start-up and no discriminator delay. Its trigger times are
 therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs
-a 10 ms record in about 410 s, 55 to 61 times faster than the extracted channel
-(``make records``).
+a 10 ms record in 350 to 560 s, 39 to 50 times faster than the extracted channel
+(``make records``, wall-clock time on a shared machine, so the ratio moves from run to
+run).
 
 What SCARF does not do
 ----------------------
@@ -482,3 +567,5 @@ What SCARF does not do
   the ENC misses the stretch goal of 700 e. Both are printed by every run and gate nothing.
 * The baseline is not trimmed, and the threshold must be set from each channel's own
   baseline.
+* Leakage of more than 1 nA drawn out of ``in`` (3 nA at ss_hot) makes the start-up assist
+  pulse, so a detector whose leakage flows that way needs a later version of the core.

@@ -6,7 +6,7 @@ The figures come from runs of the named bench at the named corner (``signoff sim
 on the design as it stood at that step. They are from the schematic unless a section names
 the extracted core. The sections on the layout, the crossings and mismatch are from the
 extracted core with the schematic shaper, discriminator and bias tree. The current figures
-are those of run F and run C in the README, both on the extracted core.
+are those of run G and run C in the README, both on the extracted core.
 
 Folded cascode left its source in triode
 ----------------------------------------
@@ -483,7 +483,7 @@ other, and ``in`` and ``sum`` run between ``vss`` wires. The step now gives 6.6 
 ff_cold. What remains is 34 fF to ``vss`` under the ``vbp1`` wires, and 57 fF to the fold
 node and the source's degenerated top inside the PMOS source array. These figures were taken with the
 first shaper. With the second shaper the extracted core gives 0.75 to 1.98 mV over the four
-corners (run F of the README).
+corners (run G of the README).
 
 Crossings and the peaking window
 --------------------------------
@@ -589,4 +589,6 @@ spreads over the 50 us before the hit. A point where it spreads by more than 2 m
 outside the 5 % band. The leakage rises with the supply because a fixed current at zero
 supply drives ``in`` to kilovolts through gmin before anything is biased, which no detector
 can do. A first version of the bench, with the fixture's fixed source, showed exactly that at
-tt with 50 nA and more.
+tt with 50 nA and more. With the leakage rising, the gain stays within 5 % up to 100 nA into
+``in`` at tt and ss_hot, and ``out`` settles down to 1 nA out of ``in`` at tt and 3 nA at
+ss_hot (``make characterise``).

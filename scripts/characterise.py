@@ -35,7 +35,7 @@ FIGURES = {
     "noise": ("enc_e",),
     "double_pulse": ("single_mv", "second_mv", "second_error_pct", "triggers"),
     "pulse_shape": ("amplitude_mv",),
-    "leakage_startup": ("amplitude_mv", "baseline_mv", "in_v", "ripple_mv"),
+    "leakage_startup": ("amplitude_mv", "baseline_mv", "ripple_mv"),
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -140,10 +140,15 @@ def read_figures(rest, bench, where):
         name, text = pair.groups()
         if name in figures:
             raise MeasureError(f"{where}: {name} appears twice")
+        # signoff prints a name given twice as a range, which is one number only when both ends agree
+        ends = text.split("..")
         try:
-            figures[name] = float(text)
+            values = [float(end) for end in ends]
         except ValueError:
-            raise MeasureError(f"{where}: {name}={text} is not one number") from None
+            raise MeasureError(f"{where}: {name}={text} is not a number") from None
+        if len(values) > 2 or not same_number(values[0], values[-1]):
+            raise MeasureError(f"{where}: {name}={text} is not one number")
+        figures[name] = values[0]
         if not math.isfinite(figures[name]):
             raise MeasureError(f"{where}: {name}={text} is not a number")
     absent = [name for name in FIGURES.get(bench, ()) if name not in figures]

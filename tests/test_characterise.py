@@ -70,6 +70,7 @@ class ReadPointsTest(unittest.TestCase):
             "other parameter": text.replace("noise ss_hot cdet=0.0:", "noise ss_hot leak=0.0:"),
             "figure not a number": text.replace("enc_e=551.07", "enc_e=none"),
             "figure spread over runs": text.replace("enc_e=551.07", "enc_e=550..552(sigma 1)"),
+            "figure printed twice, unequal": text.replace("enc_e=551.07", "enc_e=550.0..551.07"),
             "figure missing": text.replace(", enc_e=551.07", ""),
             "figure twice": text.replace("enc_e=551.07", "enc_e=551.07, enc_e=551.07"),
             "half read": text.replace("peak=0.52117, output", "peak=0.52117, the rest, output"),
@@ -81,6 +82,13 @@ class ReadPointsTest(unittest.TestCase):
             with self.subTest(case=name):
                 with self.assertRaises(MeasureError):
                     self.points(garbled)
+
+    def test_figure_printed_twice_alike(self):
+        progress("a figure printed twice with one value reads as that value")
+        text = case("cdet.log")
+        twice = text.replace("enc_e=551.07", "enc_e=551.07..551.07")
+        self.assertNotEqual(text, twice)
+        self.assertEqual(self.points(twice), self.points(text))
 
     def test_spice_numbers(self):
         progress("SPICE numbers with suffixes")

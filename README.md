@@ -53,11 +53,11 @@ resistors and capacitors high at ss and low at ff.
 |---|---|---|---|---|---|
 | ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 943 e at ss_hot | extracted core, run G | met |
 | Peaking time at 10 fC | 60 to 100 ns | 81.1 ns | 64.7 ns at ff_cold, 98.4 ns at ss_hot | extracted core, run G | met |
-| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.23 at ss_cold | extracted core, run G | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.22 at ss_cold | extracted core, run G | met |
 | Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.14 % at ff_cold | extracted core, run G | met |
 | Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.022 % at ss_cold | extracted core, run G | met |
 | Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.32 fC | tt only | extracted core with mismatch, run G | met |
-| Power at 1.8 V | at most 6 mW at tt | 5.08 mW | tt only | extracted core, run G | met |
+| Power at 1.8 V | at most 6 mW at tt | 5.07 mW | tt only | extracted core, run G | met |
 | CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 95.8 and 95.9 degrees | 95.1 degrees at ss_cold, 0 pF | extracted core, run G | met |
 | Shaper loop phase margin | at least 50 degrees | 75.4 degrees | 71.6 degrees at ss_cold | extracted core, run G | met |
 | Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 129 us (tt devices) | 139 us with ss devices | extracted core, run G | met |
