@@ -125,7 +125,8 @@ everything that failed is on the pending list.
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
-took 8 min 47 s.
+took 11 min 19 s, and its `values.csv` equalled run G's but for the fifth digit of the
+offset and start-up figures.
 
 ## Ports of `scarf_channel`
 
