@@ -3,7 +3,7 @@
 .include SIGNOFF_NETLIST
 
 * threshold at the channel's baseline plus 8 mV
-.param vth_level=0.44
+.param vth_level=VTH_LEVEL
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbn_csa vbnc_csa vbn_pz vbnc_pz vbn_shaper vbnc_shaper vbn_disc vbnc_disc vdd 0 scarf_bias

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # SCARF model against the transistors
 
+import math
 import os
 import re
 import subprocess
@@ -47,7 +48,7 @@ def probed_channel(folder):
     return path
 
 
-def compose(name, folder, header, netlist, probed=None, settings=None, replacements=None):
+def compose(name, folder, header, netlist, probed=None, replacements=None):
     text = measure.read_text(ROOT / "benches" / f"{name}.sp")
     pdk = os.environ.get("PDK_ROOT", "")
     inverter = Path(pdk) / "sky130A" / INVERTER
@@ -61,9 +62,6 @@ def compose(name, folder, header, netlist, probed=None, settings=None, replaceme
             lines[number] = f".include {netlist}\n.include {inverter}"
         elif line == ".include PROBED_CHANNEL":
             lines[number] = f".include {probed}"
-        for key, value in (settings or {}).items():
-            if line.startswith(f".param {key}="):
-                lines[number] = f".param {key}={value}"
     text = "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
     for key, value in (replacements or {}).items():
         if key not in text:
@@ -92,8 +90,11 @@ def printed(text, name, source):
     found = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
     if len(found) != 1:
         raise MeasureError(f"{source} printed {name} {len(found)} times")
-    value = float(found[0]) if re.fullmatch(r"[-+0-9.eE]+", found[0]) else float("nan")
-    if value != value:
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
         raise MeasureError(f"{source}: {name} = {found[0]} is not a number")
     return value
 
@@ -172,8 +173,8 @@ def main():
 
     # Core with the real shaper on its summing node
     simulate(compose("model_core", folder, header, netlist, probed))
-    names = ["i(vdetector)", "i(v.xchan.vprobe)", "v(xchan.csa_out)", "v(xchan.sum)", "v(out)"]
-    grid, (detector, current, csa_out, summing, _) = fit.read_block(
+    names = ["i(vdetector)", "i(v.xchan.vprobe)", "v(xchan.csa_out)", "v(xchan.sum)"]
+    grid, (detector, current, csa_out, summing) = fit.read_block(
         folder / "model_core.txt", names, 0.55e-6, 15.9e-6, STEP_S * 2, HIT_S)
     core = fit.fit_core(grid, detector, current, csa_out - summing, HIT_S)
     times, values = measure.read_wave(folder / "model_core.txt", ["v(out)"])
@@ -186,8 +187,8 @@ def main():
     shaper = fit.fit_shaper(grid, current, voltage, HIT_S)
 
     # Discriminator trip points at the baseline plus 8 mV
-    text = simulate(compose("model_disc", folder, header, netlist, probed,
-                            {"vth_level": f"{baseline + 0.008:.6f}"}))
+    text = simulate(compose("model_disc", folder, header, netlist,
+                            replacements={"VTH_LEVEL": f"{baseline + 0.008:.6f}"}))
     trip_up = printed(text, "trip_up_mv", "model_disc")
     trip_down = printed(text, "trip_down_mv", "model_disc")
     disc = {"offset": trip_up * 1e-3, "hysteresis": (trip_up - trip_down) * 1e-3}

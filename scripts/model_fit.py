@@ -14,7 +14,6 @@ from scarf_measure import MeasureError
 
 # Windows after the hit: the fast part and the residual tail of the core
 FAST_S = 1.5e-6
-SETTLE_S = 0.5e-6
 ITERATIONS = 80
 NOISE_BAND_HZ = (100.0, 1e9)
 
@@ -121,14 +120,15 @@ def fit_core(grid, detector, current, across, hit_s):
         raise MeasureError("no detector charge in the core record")
 
     # Start from the integrated equation y + a1 y' + a2 y'' = -G x over the fast window
-    once, twice = cumulative(current, step), cumulative(cumulative(current, step), step)
+    once = cumulative(current, step)
+    twice = cumulative(once, step)
     input_twice = cumulative(cumulative(detector, step), step)
     design = np.column_stack([once[fast], current[fast], input_twice[fast]])
     solution, *_ = np.linalg.lstsq(design, -twice[fast], rcond=None)
     a1, a2, gain = solution
+    area = -once[-1] / charge
     if not (a1 > 0 and a2 > 0 and gain > 0):
-        a1, a2, gain = 60e-9, 6e-16, abs(cumulative(current, step)[-1] / charge)
-    area = -cumulative(current, step)[-1] / charge
+        a1, a2, gain = 60e-9, 6e-16, abs(area)
     eps = 1 - gain / area if area > 0 else 0.0
 
     fast_scale = np.abs(current[fast]).max()
@@ -152,7 +152,7 @@ def fit_core(grid, detector, current, across, hit_s):
     error = respond(core_transfer(gain, a1, a2, eps, tauf), detector, step) - current
 
     # Split a1 and a2 with tau1 from the pole-zero branch itself
-    tau1, conductance, capacitance = pole_zero_tau1(current[fast], across[fast], step)
+    tau1, _, capacitance = pole_zero_tau1(current[fast], across[fast], step)
     tau_l = a2 / tau1
     tau_p = a1 - tau1 - tau_l
     return {

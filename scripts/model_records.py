@@ -3,13 +3,10 @@
 
 import concurrent.futures
 import math
-import re
-import subprocess
 import time
 from pathlib import Path
 
 import model_bench as bench
-import model_fit as fit
 import scarf_measure as measure
 from scarf_measure import MeasureError
 
