@@ -17,6 +17,9 @@ copy biased from one reference current.
 * A real-number SystemVerilog model, fitted to the transistors at each corner, for chip
   simulation
 
+The figures in this list come from run G on the extracted core, except the ENC at tt, which
+comes from ``make characterise`` on the extracted core, and the area, from run C.
+
 Figures on this page come from named runs. Run G is ``signoff run signoff/scarf.toml`` on
 this version, and run C is ``signoff run signoff/scarf_core.toml`` on the same version. Both
 simulate the extracted core (the project's capacitance-only extraction of the drawn
@@ -111,8 +114,8 @@ Pulse shape
 
 .. image:: pulse_shapes.png
 
-The pulse peaks 81 ns after the charge arrives at tt and is back at its baseline about
-400 ns after it. Its height is proportional to the charge from 1 to 100 fC. The peaking time
+The pulse peaks 81 ns after the charge arrives at tt (run G) and is back at its baseline
+about 400 ns after it (pulse shapes of ``make characterise``, extracted core). Its height is proportional to the charge from 1 to 100 fC. The peaking time
 and gain move with the corners as the figure below shows (run G). The peaking time follows
 the RC corner of the shaper and the pole-zero network, from 64.7 ns at ff_cold to 98.4 ns at
 ss_hot, while the gain stays between -3.2 and +4.2 % of its typical value.

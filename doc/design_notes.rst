@@ -520,7 +520,7 @@ Shaper fit traded its poles at ss_hot
 -------------------------------------
 
 The model's shaper section is -RT (1 + s tauz) / ((1 + s taus)^2 (1 + s tauc)). Fitted
-freely, the ss_hot run of the ``model`` bench landed on a double pole at 1.8 ns with the
+freely, the ss_hot run of the ``model`` bench (``signoff sim``, extracted core) landed on a double pole at 1.8 ns with the
 zero at zero and the closed-loop pole at 51 ns, with an rms error of 0.67 % of the peak
 against 0.74 % for the expected branch (taus 36.7 ns, tauz 25.2 ns, tauc 3.4 ns). Both give
 the same 10 fC peak within 0.7 %, but the first means nothing for the circuit and moved
@@ -531,7 +531,7 @@ no steadier: it gave 30 kohm with a resistor ratio of 3 at tt and 67 kohm with 0
 ss_hot.
 
 The CSA and pole-zero quadratic comes out with tauP negative at every corner (-12.7 ns at
-tt). The fit gives only a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tau1 is taken from
+tt, run G, fitted on the extracted core). The fit gives only a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tau1 is taken from
 the pole-zero branch itself. The fitted quadratic also carries the settling of the summing
 node, which the shaper holds with finite loop gain, so a2 / tau1 exceeds the CSA's own
 tauL and the rest of a1 turns negative. Only a1 and a2 enter the response.
@@ -539,7 +539,8 @@ tauL and the rest of a1 turns negative. Only a1 and a2 enter the response.
 First analysis of the long record
 ---------------------------------
 
-The first analysis of the 10 ms record at tt took the mean of ``out`` over the record as
+The first analysis of the 10 ms record at tt (the model fitted on the extracted core, run by
+``scripts/model_records.py``) took the mean of ``out`` over the record as
 the baseline shift and reported 14.3 mV. That mean is mostly the area of the pulses
 themselves at 250 kHz. The level of ``out`` under each arriving hit, which is what moves
 the measured peaks, has a median of 0.37 mV over the baseline. The report now gives both,
@@ -573,7 +574,8 @@ into ``in`` found no working operating point at all, with ``in`` at tens of kilo
 ngspice's gmin, while the same decks started from a node set on ``in`` gave the gain 1.2 and
 3.1 % high.
 
-A 300 us power-up run at tt shows the cause on the side of leakage out of ``in``. With 1 nA
+A 300 us power-up run at tt (plain ngspice on the extracted core, from the ``pulse`` deck of
+run G with the hit removed) shows the cause on the side of leakage out of ``in``. With 1 nA
 either way ``out`` settles within 0.05 mV. With 3 nA out of ``in`` it swings between 0.31 and
 0.52 V, and with 10 nA between 0.22 and 0.55 V. Mf must then carry the leakage from
 ``csa_out`` to ``in``, so ``csa_out`` stands tens of millivolts above ``vref``. The start-up

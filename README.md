@@ -7,7 +7,7 @@ an 8 pF capacitor turn the CSA's exponential tail back into a clean charge impul
 shaper (pole-zero cancellation). Mf and its copies share one gate, set by a replica that
 stands on a reference finger of the input device, so the cancellation holds over process,
 supply and temperature. A second-order shaper with T-network feedback gives the analog output
-(8 mV/fC, 80 ns peaking), and a continuous-time discriminator on that output gives the
+(7.9 mV/fC and 81 ns peaking at tt, run G below, extracted core), and a continuous-time discriminator on that output gives the
 self-trigger. The aim is 1000 e rms ENC with 20 pF of detector capacitance.
 
 ```
@@ -34,7 +34,8 @@ A real-number SystemVerilog model of the channel (`model/scarf_channel.sv`, run 
 Verilog) carries the CSA and pole-zero quadratic, the residual tail, the T-network shaper
 with its zero and remaining closed-loop pole, the noise and the discriminator. Its
 parameters are fitted at each corner from block runs on the same netlists, and its 10 fC
-peak agrees with the transistors within 0.53 %. It runs the long records at 250 kHz. The
+peak agrees with the extracted transistor channel within 0.53 % over the corners (run G).
+It runs the long records at 250 kHz. The
 datasheet, written as a user guide, is `doc/datasheet.rst`.
 
 ## Results
