@@ -63,11 +63,12 @@ xrz comp stage1 vss sky130_fd_pr__res_high_po_1p41 l=2
 
 * t-network
 * fb is tied to out one level up, and only the loop-gain probe opens it
-* Rs near 67 kohm and Cs near 0.34 pF, sized on the whole chain for 79 ns and 8 mV/fC at tt
-xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=62
-xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=62
-xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+* Rs near 84 kohm and Cs near 0.55 pF, sized on the whole chain for 79 ns and 8 mV/fC at tt.
+* They carry the whole shaping beyond the CSA pole, since Cpz reaches sum with no resistor.
+xrs1 fb tee vss sky130_fd_pr__res_high_po_0p35 l=78
+xrs2 tee sum vss sky130_fd_pr__res_high_po_0p35 l=78
+xcs1 tee vss sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
+xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=16.15 l=16.15
 
 * baseline pull-up
 * A pmos diode to vss stands about 0.55 V above tee, and a resistor from it pulls the baseline
@@ -75,5 +76,5 @@ xcs2 fb sum sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 xmpx pullup pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdx vss vss pullup pullup sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpu vss pullup vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrb pullup tee vss sky130_fd_pr__res_high_po_0p35 l=190
+xrb pullup tee vss sky130_fd_pr__res_high_po_0p35 l=240
 .ends scarf_shaper

@@ -11,11 +11,9 @@ set devices {
     input     M1     nfet  5    0.5   180 5  1  {vss in input_drain}
     input     Mv     nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
 
-    feedback  Mf     nfet  2    10    1   1  1  {fb vgate in}
-    feedback  Mpz    nfet  2    10    1   1  8  {csa_out vgate sum}
+    feedback  Mf     nfet  2    10    1   1  1  {mf_source vgate in}
+    feedback  Mpz    nfet  2    10    1   1  8  {copy_source vgate sum}
     replica   Mrep   nfet  2    10    10  4  1  {xpz.vref vgate vgate}
-    replica   Mad    nfet  40   10    1   1  1  {csa_out vgate calm}
-    replica   Max    nfet  0.42 10    1   1  1  {vss calm lift}
 
     cascode   Mc     nfet  5    0.5   67  2  1  {input_drain vcascode xcsa.fold}
     cascode   Cbc    nfet  20   20    2   1  1  {vss vcascode vss}
@@ -39,12 +37,8 @@ set devices {
     nwell     Mb1k   pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
     nwell     Mb2    pfet  0.42 0.15  1   1  1  {bias2_top bias2 bias2}
     nwell     Mpd    pfet  20   1     1   1  1  {vdd pbias pbias}
-    nwell     Mpv    pfet  2.8  1     1   1  1  {vdd pbias xpz.vref}
-    nwell     Mpr    pfet  1    5     1   1  1  {vdd pbias vgate}
-    nwell     Mac1   pfet  0.42 8     1   1  1  {pullup pbias calm}
-    nwell     Mac2   pfet  0.42 8     1   1  1  {vdd pbias pullup}
-    nwell     Map    pfet  2    1     1   1  1  {vdd pbias lift}
-    nwell     Mas    pfet  1    1     1   1  1  {vdd lift vgate}
+    nwell     Mpv    pfet  0.8  1.5   1   1  1  {vdd pbias xpz.vref}
+    nwell     Mpr    pfet  1.6  1     1   1  1  {vdd pbias vgate}
 
     load1     Cl     nfet  20   20    9   1  1  {csa_out vload csa_out}
     load2     Cl     nfet  20   20    9   1  1  {csa_out vload csa_out}
@@ -61,7 +55,9 @@ set devices {
     resistors Rsf    0p35  0.35 100   4   1  1  {sink_ref vsink}
     resistors Rbc    0p35  0.35 1000  40  1  1  {cascode_feed vcascode}
     resistors Rshift 0p35  0.35 16    1   1  1  {shift vss}
-    resistors Rx     1p41  1.41 10    1   1  1  {cpz sum}
+    resistors R0     0p35  0.35 496   8   1  1  {mf_chain1 fb}
+    resistors Rc     0p35  0.35 62    1   1  1  {copy_source csa_out}
+    resistors Rm     0p35  0.35 45    1   1  1  {mf_source mf_chain1}
     resistors Rs     5p73  5.73 7.5   1   1  1  {sink_bottom vss}
     resistors Rd     5p73  5.73 2.25  1   1  4  {vdd source_top}
     resistors Rdb1   0p35  0.35 6.1   1   1  1  {vdd bias1_top}
@@ -71,7 +67,7 @@ set devices {
     resistors Rsr    0p35  0.35 6.1   1   1  1  {sink_ref_bottom vss}
 
     capacitor Cf     mim   11   11    1   1  4  {fb in}
-    capacitor Cpz    mim   11   11    1   1  32 {csa_out cpz}
+    capacitor Cpz    mim   11   11    1   1  32 {csa_out sum}
     capacitor Ct     mim   7    7     1   1  1  {inj in}
 }
 
