@@ -15,7 +15,7 @@ sim:
 test: layout
 	$(PYTHON) scripts/run_tests.py
 
-# core GDS, its merged extraction and its picture
+# core and bias tree GDS, the core's merged extraction, and their pictures
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -27,6 +27,10 @@ layout:
 	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice build/layout/scarf_core_fingers.spice \
 		build/layout/scarf_core.spice cells/scarf_core.spice cells/scarf_csa.spice cells/scarf_pz.spice
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
+	@echo "== drawing scarf_bias (log in build/layout/bias_draw.log)"
+	$(MAGIC) layout/scarf_bias.tcl > build/layout/bias_draw.log 2>&1
+	@test -s build/layout/scarf_bias.gds || { grep -i error build/layout/bias_draw.log; exit 1; }
+	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_bias.gds doc/scarf_bias.png --height 600
 
 # Record the sweep even when rows fail there, then report the verdict.
 crossings mismatch: layout
