@@ -594,3 +594,88 @@ can do. A first version of the bench, with the fixture's fixed source, showed ex
 tt with 50 nA and more. With the leakage rising, the gain stays within 5 % up to 100 nA into
 ``in`` at tt and ss_hot, and ``out`` settles down to 1 nA out of ``in`` at tt and 3 nA at
 ss_hot (``make characterise``).
+
+Feedback for current of both signs
+----------------------------------
+
+With the replica at 200 nA (5 nA a copy) Mf saturates at 5 nA when current leaves ``in``, so
+the channel of run G pulsed with 3 nA out of ``in`` at tt, and a -100 fC hit fired a false
+trigger when the start-up assist let go. Raising the replica current was the plan, but
+first the pole-zero branch was weighed with leakage of both signs, because each step below
+changed the tail or the gain. Every figure in this section is from a single ``signoff sim``
+run at tt on the schematic channel (core, shaper, discriminator and bias tree from their
+SPICE netlists), 100 fC for the tail and 10 fC for the gain, unless another corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - Undershoot, 1 nA in
+     - Undershoot, 100 nA in
+     - Gain change, 100 nA in
+   * - Run G circuit (Rx in the branch, 5 nA a copy)
+     - 0 %
+     - 1.21 %
+     - +3.9 %
+   * - Replica at 34 nA a copy, Rx kept
+     - 0.73 %
+     -
+     -
+   * - Rx removed, 5 nA a copy
+     - 0 %
+     - 0.66 %
+     - +2.1 %
+   * - Rx removed, 34 nA a copy
+     - 0.96 %
+     - 2.74 %
+     - +4.4 %
+   * - same, 16 nA a copy
+     - 0.33 %
+     - 2.43 %
+     - +4.3 %
+   * - same, CSA load capacitor halved
+     - 0.22 %
+     - 0.71 %
+     -
+   * - 34 nA, 44 kohm in series with Mf alone
+     - 0.04 %
+     - 0.015 %
+     - +5.9 %
+   * - 34 nA, 44 kohm plus 490 kohm with Mf, 61 kohm with the copies
+     - 0 %
+     - 0.015 %
+     - +1.3 %
+
+Removing Rx did not remove the tail, and the load capacitor showed why. The CSA settles
+with its own rise time tau_c (the detector capacitance times the load over gm1 and Cf,
+about 27 ns). While Cf discharges through Mf, ``in`` must follow the small error that the
+loop leaves, and the charge that this parks on the detector capacitance returns through Cf
+later. The CSA's decay therefore has its pole a little faster than the zero of a branch that
+copies Cf and Mf exactly, and the difference is a negative tail whose size goes as
+tau_c g / Cf, with g the conductance of Mf. At 100 fC Mf is far from its operating point, so
+its large-signal conductance rises with Is, which is why the replica current alone brought
+the tail back at 1 nA. Halving the load capacitor halved tau_c, but tau_c also sets a third
+of the peaking and holds the peaking spread over the corners down, so that was not taken.
+
+A resistor in series with Mf alone slows Cf's discharge by the factor 1 + g R, which is the
+same fraction as the error above when R equals tau_c / Cf, at any g. About 44 kohm
+(``xrm``, 45 um of the 0.35 um resistor) took the tail to 0.015 % at 100 nA, and a sweep of
+20, 30, 40 and 55 um gave 1.43, 0.68, 0.14 and 0.015 %. The same mechanism lifts the peak
+of a 10 fC hit when g grows, and at 100 nA into ``in`` Mf's conductance is about 5 uS, so the
+gain rose by 5.9 % against the 5 % target. The fix is a series resistance of about 490 kohm
+with Mf (eight 62 um units) and one unit of it, about 61 kohm, with the eight copies. Both
+conductances then stay near 1.5 uS at 100 nA and 0.8 uS at 1 nA, the copies still match Mf
+exactly, and the gain moves by 1.3 %.
+
+With 34 nA a copy Mf carries 10 nA out of ``in`` with ``csa_out`` a fraction of UT above
+``in``, and a -100 fC hit is discharged in about 3 us while the copies saturate alongside
+Mf. The start-up assist is gone. It was needed only while Mf and the replica ran at 5 nA and
+200 nA, and with the replica at 1.37 uA the ``startup`` bench settles within 129 us at
+-40 C and 1.62 V without it, with either sign of leakage (ss devices, schematic). The
+settling is set by the 1 Mohm gate filters of the CSA, not by the feedback, so the
+power-up runs keep their length.
+
+The shaper had to carry the shaping that Rx's pole gave before. Rs went from 62 to 78 um and
+Cs from 12.9 to 16.15 um units, and the baseline resistor from 190 to 240 um to keep the
+baseline near 0.43 V.
