@@ -15,8 +15,8 @@ vvth vth_source 0 1.2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdetector) i(v.xchan.vprobe) v(xchan.csa_out) v(xchan.sum) v(out)
+save i(vdetector) i(v.xchan.vprobe) v(out)
 tran 0.1n 16u 0.5u 2n
-wrdata model_core.txt i(vdetector) i(v.xchan.vprobe) v(xchan.csa_out) v(xchan.sum) v(out)
+wrdata model_core.txt i(vdetector) i(v.xchan.vprobe) v(out)
 .endc
 .end

@@ -1,4 +1,4 @@
-* SCARF model block: shaper with Cpz and Rx on its input
+* SCARF model block: shaper with the pole-zero branch on its input
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 .include PROBED_CHANNEL

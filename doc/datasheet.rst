@@ -419,9 +419,8 @@ updates once per sample clock, by the bilinear transform of its transfer functio
      - Transfer function
      - Parameters
    * - ``scarf_csa_pz``
-     - Isum = -N [ (1 - eps) / (1 + s (tau1 + tauL + tauP) + s\ :sup:`2` tau1 tauL)
-       + eps / (1 + s tauf) ] Idet
-     - ``GAIN`` (N), ``TAU1``, ``TAUL``, ``TAUP``, ``EPS``, ``TAUF``
+     - Isum = -N [ (1 - eps) / (1 + s a1 + s\ :sup:`2` a2) + eps / (1 + s tauf) ] Idet
+     - ``GAIN`` (N), ``A1``, ``A2``, ``EPS``, ``TAUF``
    * - ``scarf_shaper``
      - Vout = -RT (1 + s tauz) / ((1 + s taus)\ :sup:`2` (1 + s tauc)) Isum
      - ``RT``, ``TAUS``, ``TAUZ``, ``TAUC``
@@ -529,12 +528,13 @@ transistor channel on the same hit, and prints the difference of the two peaks a
      - 0.53
      - 0.11
 
-tau1 is taken from the pole-zero branch alone. The fit gives the quadratic's two
-coefficients, a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tauP comes out negative
-because the fitted quadratic also carries the settling of the summing node, which the
-shaper holds with a finite loop gain. Only a1 and a2 enter the response. eps and tauf
-describe the residual tail of the pole-zero cancellation, whose current has the same sign
-as the pulse and decays over a few microseconds.
+The fit gives the quadratic's coefficients a1 (in seconds) and a2 (in seconds squared)
+directly, without splitting them into time constants. The pole-zero branch has no
+resistor of its own, and the quadratic carries the CSA's pole together with the settling
+of the summing node, which the shaper holds with a finite loop gain. The bench prints them
+as ``a1_ns`` and ``a2_ns2``. eps and tauf describe the residual tail of the pole-zero
+cancellation, whose current has the same sign as the pulse and decays over a few
+microseconds.
 
 The noise is an estimate from ``.noise``: its density is chosen so that the model's output
 noise from 100 Hz to 1 GHz equals the transistors' total at the same corner. In a 1 ms run
@@ -543,7 +543,7 @@ without hits the model gives 1118 uV rms at tt against 1117 uV from ``.noise``
 reproduced in the spectrum, only in the total.
 
 To run the model, compile it with the parameters of a corner, for example
-``iverilog -g2012 -Pscarf_channel_tb.TAU1=2.22e-08 ... model/scarf_channel.sv
+``iverilog -g2012 -Pscarf_channel_tb.GAIN=7.968 ... model/scarf_channel.sv
 model/scarf_channel_tb.sv``, and run ``vvp`` with ``+hits=FILE``, a list of
 ``time_ns charge_fc`` lines. The testbench writes ``out`` and ``trig`` (``+wave=FILE``) and
 each hit's level and peak with the edges of ``trig`` (``+events=FILE``).

@@ -3,14 +3,13 @@
 `timescale 1ns / 1ps
 
 // CSA and pole-zero network, detector current to summing-node current
-//   Isum(s) = -N [ (1 - eps) / (1 + s (tau1 + tauL + tauP) + s^2 tau1 tauL) + eps / (1 + s tauf) ] Idet(s)
+//   Isum(s) = -N [ (1 - eps) / (1 + s a1 + s^2 a2) + eps / (1 + s tauf) ] Idet(s)
 // Each section is discretised by the bilinear transform, s = (2 / dt) (1 - 1/z) / (1 + 1/z).
 module scarf_csa_pz #(
   parameter real DT = 0.1e-9,
   parameter real GAIN = 8.0,
-  parameter real TAU1 = 20e-9,
-  parameter real TAUL = 30e-9,
-  parameter real TAUP = 10e-9,
+  parameter real A1 = 60e-9,
+  parameter real A2 = 600e-18,
   parameter real EPS = 0.0,
   parameter real TAUF = 3e-6
 ) (
@@ -19,11 +18,9 @@ module scarf_csa_pz #(
   output real  i_sum
 );
   localparam real K = 2.0 / DT;
-  localparam real A1 = TAU1 + TAUL + TAUP;
-  localparam real A2 = TAU1 * TAUL;
 
-  // quadratic: y[n] A0 = x[n] + 2 x[n-1] + x[n-2] - B1 y[n-1] - B2 y[n-2]
-  localparam real A0 = 1.0 + A1 * K + A2 * K * K;
+  // quadratic: y[n] B0 = x[n] + 2 x[n-1] + x[n-2] - B1 y[n-1] - B2 y[n-2]
+  localparam real B0 = 1.0 + A1 * K + A2 * K * K;
   localparam real B1 = 2.0 - 2.0 * A2 * K * K;
   localparam real B2 = 1.0 - A1 * K + A2 * K * K;
 
@@ -36,7 +33,7 @@ module scarf_csa_pz #(
   real tail = 0.0;
 
   always @(posedge clk) begin
-    fast = (i_det + 2.0 * x1 + x2 - B1 * fast1 - B2 * fast2) / A0;
+    fast = (i_det + 2.0 * x1 + x2 - B1 * fast1 - B2 * fast2) / B0;
     tail = (i_det + x1 - C1 * tail) / C0;
     x2 = x1;
     x1 = i_det;
@@ -127,9 +124,8 @@ endmodule
 module scarf_channel #(
   parameter real DT = 0.1e-9,
   parameter real GAIN = 8.0,
-  parameter real TAU1 = 20e-9,
-  parameter real TAUL = 30e-9,
-  parameter real TAUP = 10e-9,
+  parameter real A1 = 60e-9,
+  parameter real A2 = 600e-18,
   parameter real EPS = 0.0,
   parameter real TAUF = 3e-6,
   parameter real RT = 140e3,
@@ -153,8 +149,7 @@ module scarf_channel #(
   scarf_noise #(.DT(DT), .DENSITY(NOISE_DENSITY), .SEED(SEED)) noise (
     .clk(clk), .i_noise(i_noise));
 
-  scarf_csa_pz #(.DT(DT), .GAIN(GAIN), .TAU1(TAU1), .TAUL(TAUL), .TAUP(TAUP), .EPS(EPS),
-                 .TAUF(TAUF)) csa_pz (
+  scarf_csa_pz #(.DT(DT), .GAIN(GAIN), .A1(A1), .A2(A2), .EPS(EPS), .TAUF(TAUF)) csa_pz (
     .clk(clk), .i_det(i_det + i_noise), .i_sum(i_sum));
 
   scarf_shaper #(.DT(DT), .RT(RT), .TAUS(TAUS), .TAUZ(TAUZ), .TAUC(TAUC)) shaper (

@@ -5,9 +5,8 @@
 module scarf_channel_tb;
   parameter real DT = 0.1e-9;
   parameter real GAIN = 8.0;
-  parameter real TAU1 = 20e-9;
-  parameter real TAUL = 30e-9;
-  parameter real TAUP = 10e-9;
+  parameter real A1 = 60e-9;
+  parameter real A2 = 600e-18;
   parameter real EPS = 0.0;
   parameter real TAUF = 3e-6;
   parameter real RT = 140e3;
@@ -48,7 +47,7 @@ module scarf_channel_tb;
   logic trig_last = 1'b0;
 
   scarf_channel #(
-    .DT(DT), .GAIN(GAIN), .TAU1(TAU1), .TAUL(TAUL), .TAUP(TAUP), .EPS(EPS), .TAUF(TAUF),
+    .DT(DT), .GAIN(GAIN), .A1(A1), .A2(A2), .EPS(EPS), .TAUF(TAUF),
     .RT(RT), .TAUS(TAUS), .TAUZ(TAUZ), .TAUC(TAUC), .BASELINE(BASELINE),
     .NOISE_DENSITY(NOISE_DENSITY), .SEED(SEED), .DISC_OFFSET(DISC_OFFSET),
     .HYSTERESIS(HYSTERESIS)

@@ -101,8 +101,8 @@ def printed(text, name, source):
 
 def model_parameters(core, shaper, baseline, density, disc):
     return {
-        "GAIN": core["gain"], "TAU1": core["tau1"], "TAUL": core["tau_l"], "TAUP": core["tau_p"],
-        "EPS": core["eps"], "TAUF": core["tau_f"], "RT": shaper["rt"], "TAUS": shaper["tau_s"],
+        "GAIN": core["gain"], "A1": core["a1"], "A2": core["a2"], "EPS": core["eps"],
+        "TAUF": core["tau_f"], "RT": shaper["rt"], "TAUS": shaper["tau_s"],
         "TAUZ": shaper["tau_z"], "TAUC": shaper["tau_c"], "BASELINE": baseline,
         "NOISE_DENSITY": density, "DISC_OFFSET": disc["offset"], "HYSTERESIS": disc["hysteresis"],
     }
@@ -173,14 +173,14 @@ def main():
 
     # Core with the real shaper on its summing node
     simulate(compose("model_core", folder, header, netlist, probed))
-    names = ["i(vdetector)", "i(v.xchan.vprobe)", "v(xchan.csa_out)", "v(xchan.sum)"]
-    grid, (detector, current, csa_out, summing) = fit.read_block(
-        folder / "model_core.txt", names, 0.55e-6, 15.9e-6, STEP_S * 2, HIT_S)
-    core = fit.fit_core(grid, detector, current, csa_out - summing, HIT_S)
+    grid, (detector, current) = fit.read_block(
+        folder / "model_core.txt", ["i(vdetector)", "i(v.xchan.vprobe)"], 0.55e-6, 15.9e-6,
+        STEP_S * 2, HIT_S)
+    core = fit.fit_core(grid, detector, current, HIT_S)
     times, values = measure.read_wave(folder / "model_core.txt", ["v(out)"])
     baseline = measure.mean_between(times, values["v(out)"], 0.8e-6, 0.99e-6)
 
-    # Shaper with Cpz and Rx on its input
+    # Shaper with the pole-zero branch on its input
     simulate(compose("model_shaper", folder, header, netlist, probed))
     grid, (current, voltage) = fit.read_block(
         folder / "model_shaper.txt", ["i(v.xchan.vprobe)", "v(out)"], 0.55e-6, 3.9e-6, STEP_S, HIT_S)
@@ -213,9 +213,8 @@ def main():
     times, values = read_model_wave(folder / "model_wave.txt")
     model_peak, model_time, _ = fit.pulse_peak(times, values, HIT_S)
 
-    print(f"tau1_ns = {core['tau1'] * 1e9:.4g}")
-    print(f"tau_l_ns = {core['tau_l'] * 1e9:.4g}")
-    print(f"tau_p_ns = {core['tau_p'] * 1e9:.4g}")
+    print(f"a1_ns = {core['a1'] * 1e9:.4g}")
+    print(f"a2_ns2 = {core['a2'] * 1e18:.4g}")
     print(f"pz_residual_pct = {100 * core['eps']:.4g}")
     print(f"tau_f_us = {core['tau_f'] * 1e6:.4g}")
     print(f"shaper_tau_s_ns = {shaper['tau_s'] * 1e9:.4g}")

@@ -87,7 +87,6 @@ def levenberg_marquardt(residual, start, iterations=ITERATIONS):
 
 # CSA and pole-zero network
 #   Isum(s) = -N [ (1 - eps) / (1 + s a1 + s^2 a2) + eps / (1 + s tauf) ] Idet(s)
-#   a1 = tau1 + tauL + tauP, a2 = tau1 tauL
 
 def core_transfer(gain, a1, a2, eps, tauf):
     return lambda s: -gain * ((1 - eps) / (1 + a1 * s + a2 * s * s) + eps / (1 + s * tauf))
@@ -97,19 +96,7 @@ def cumulative(signal, step):
     return np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) / 2 * step)])
 
 
-def pole_zero_tau1(current, across, step):
-    # The branch obeys i (1 + s tau1) = (g (1 + s tau1) + s Cpz) v, so once integrated
-    # tau1 i + Int i = g Int v + (g tau1 + Cpz) v, which is linear in tau1, g and c
-    design = np.column_stack([current, -cumulative(across, step), -across])
-    target = -cumulative(current, step)
-    solution, *_ = np.linalg.lstsq(design, target, rcond=None)
-    tau1, conductance, combined = solution
-    if not tau1 > 0:
-        raise MeasureError(f"pole-zero branch fit gives tau1 = {tau1:g} s")
-    return tau1, conductance, combined - conductance * tau1
-
-
-def fit_core(grid, detector, current, across, hit_s):
+def fit_core(grid, detector, current, hit_s):
     step = grid[1] - grid[0]
     fast = (grid >= hit_s - 50e-9) & (grid < hit_s + FAST_S)
     tail = grid >= hit_s + FAST_S
@@ -150,14 +137,9 @@ def fit_core(grid, detector, current, across, hit_s):
     gain, a1, a2, eps, tauf = (math.exp(found[0]), math.exp(found[1]), math.exp(found[2]),
                                found[3], math.exp(found[4]))
     error = respond(core_transfer(gain, a1, a2, eps, tauf), detector, step) - current
-
-    # Split a1 and a2 with tau1 from the pole-zero branch itself
-    tau1, _, capacitance = pole_zero_tau1(current[fast], across[fast], step)
-    tau_l = a2 / tau1
-    tau_p = a1 - tau1 - tau_l
     return {
-        "gain": gain, "tau1": tau1, "tau_l": tau_l, "tau_p": tau_p, "eps": eps, "tau_f": tauf,
-        "cpz": capacitance, "fast_error": math.sqrt(np.mean(error[fast] ** 2)) / fast_scale,
+        "gain": gain, "a1": a1, "a2": a2, "eps": eps, "tau_f": tauf,
+        "fast_error": math.sqrt(np.mean(error[fast] ** 2)) / fast_scale,
         "tail_error": math.sqrt(np.mean(error[tail] ** 2)) / tail_scale,
     }
 
@@ -204,8 +186,7 @@ def fit_shaper(grid, current, voltage, hit_s):
 
 
 def chain_transfer(core, shaper):
-    first = core_transfer(core["gain"], core["tau1"] + core["tau_l"] + core["tau_p"],
-                          core["tau1"] * core["tau_l"], core["eps"], core["tau_f"])
+    first = core_transfer(core["gain"], core["a1"], core["a2"], core["eps"], core["tau_f"])
     second = shaper_transfer(shaper["rt"], shaper["tau_s"], shaper["tau_z"], shaper["tau_c"])
     return lambda s: first(s) * second(s)
 

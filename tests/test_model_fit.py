@@ -31,48 +31,46 @@ def detector_current(grid, charge=10e-15, hit_s=HIT_S):
     return np.interp(age, [0, 2e-9, 4e-9, 6e-9], [0, top, top, 0], left=0, right=0)
 
 
-def core_record(gain, tau1, tau_l, tau_p, eps, tau_f, stop=8e-6):
+def core_record(gain, a1, a2, eps, tau_f, stop=8e-6):
     grid = np.arange(0.55e-6, stop, STEP_S)
     detector = detector_current(grid)
-    current = fit.respond(fit.core_transfer(gain, tau1 + tau_l + tau_p, tau1 * tau_l, eps, tau_f),
-                          detector, STEP_S)
-
-    # Branch voltage that drives this current through g and Cpz in series with Rx
-    conductance, capacitance = gain / 6.4e6, 8e-12
-    across = fit.respond(lambda s: (1 + s * tau1) / (conductance * (1 + s * tau1) + s * capacitance),
-                         current, STEP_S)
-    return grid, detector, current, across
+    current = fit.respond(fit.core_transfer(gain, a1, a2, eps, tau_f), detector, STEP_S)
+    return grid, detector, current
 
 
 class CoreFitTest(unittest.TestCase):
-    def check(self, tau_l, tau_p):
-        progress(f"core fit with tauL {tau_l * 1e9:g} ns and tauP {tau_p * 1e9:g} ns")
-        grid, detector, current, across = core_record(8.0, 20e-9, tau_l, tau_p, 0.03, 3e-6)
-        found = fit.fit_core(grid, detector, current, across, HIT_S)
+    def check(self, a1, a2):
+        progress(f"core fit with a1 {a1 * 1e9:g} ns and a2 {a2 * 1e18:g} ns2")
+        grid, detector, current = core_record(8.0, a1, a2, 0.03, 3e-6)
+        found = fit.fit_core(grid, detector, current, HIT_S)
         self.assertAlmostEqual(found["gain"] / 8.0, 1, delta=0.01)
-        self.assertAlmostEqual(found["tau1"] / 20e-9, 1, delta=0.02)
-        self.assertAlmostEqual(found["tau_l"] / tau_l, 1, delta=0.03)
-        self.assertAlmostEqual(found["tau_p"] / tau_p, 1, delta=0.05)
+        self.assertAlmostEqual(found["a1"] / a1, 1, delta=0.02)
+        self.assertAlmostEqual(found["a2"] / a2, 1, delta=0.03)
         self.assertAlmostEqual(found["eps"], 0.03, delta=0.003)
         self.assertAlmostEqual(found["tau_f"] / 3e-6, 1, delta=0.05)
         self.assertLess(found["fast_error"], 0.002)
 
-    def test_time_constants_in_one_order(self):
-        self.check(30e-9, 10e-9)
+    def test_poles_far_apart(self):
+        # 56 ns and 4 ns
+        self.check(60e-9, 224e-18)
 
-    def test_time_constants_swapped(self):
-        self.check(10e-9, 30e-9)
+    def test_poles_close(self):
+        # 48 ns and 12 ns
+        self.check(60e-9, 576e-18)
+
+    def test_complex_poles(self):
+        # a2 above a1 squared over four, so the step response rings
+        self.check(79e-9, 1700e-18)
 
     def test_record_without_a_tail_fails(self):
-        grid, detector, current, across = core_record(8.0, 20e-9, 30e-9, 10e-9, 0.03, 3e-6,
-                                                      stop=2e-6)
+        grid, detector, current = core_record(8.0, 60e-9, 600e-18, 0.03, 3e-6, stop=2e-6)
         with self.assertRaises(MeasureError):
-            fit.fit_core(grid, detector, current, across, HIT_S)
+            fit.fit_core(grid, detector, current, HIT_S)
 
     def test_record_without_charge_fails(self):
-        grid, detector, current, across = core_record(8.0, 20e-9, 30e-9, 10e-9, 0.03, 3e-6)
+        grid, detector, current = core_record(8.0, 60e-9, 600e-18, 0.03, 3e-6)
         with self.assertRaises(MeasureError):
-            fit.fit_core(grid, 0 * detector, current, across, HIT_S)
+            fit.fit_core(grid, 0 * detector, current, HIT_S)
 
 
 class ShaperFitTest(unittest.TestCase):
@@ -178,7 +176,7 @@ class ReadTest(unittest.TestCase):
 
 
 PARAMETERS = {
-    "GAIN": 8.0, "TAU1": 20e-9, "TAUL": 30e-9, "TAUP": 10e-9, "EPS": 0.03, "TAUF": 3e-6,
+    "GAIN": 8.0, "A1": 60e-9, "A2": 600e-18, "EPS": 0.03, "TAUF": 3e-6,
     "RT": 140e3, "TAUS": 25e-9, "TAUZ": 15e-9, "TAUC": 3e-9, "BASELINE": 0.43,
     "NOISE_DENSITY": 2e-12, "DISC_OFFSET": 1e-3, "HYSTERESIS": 4e-3,
 }
@@ -194,8 +192,7 @@ class ModelRunTest(unittest.TestCase):
         self.scratch.cleanup()
 
     def transfer(self):
-        core = {"gain": 8.0, "tau1": 20e-9, "tau_l": 30e-9, "tau_p": 10e-9, "eps": 0.03,
-                "tau_f": 3e-6}
+        core = {"gain": 8.0, "a1": 60e-9, "a2": 600e-18, "eps": 0.03, "tau_f": 3e-6}
         shaper = {"rt": 140e3, "tau_s": 25e-9, "tau_z": 15e-9, "tau_c": 3e-9}
         return fit.chain_transfer(core, shaper)
 
@@ -245,7 +242,7 @@ class ModelRunTest(unittest.TestCase):
 
     def test_garbled_parameters_fail(self):
         path = self.folder / "model_parameters.txt"
-        path.write_text("GAIN 8\nTAU1 twenty\n")
+        path.write_text("GAIN 8\nA1 sixty\n")
         with self.assertRaises(MeasureError):
             model_bench.read_parameters(path)
         path.write_text("GAIN 8 9\n")
