@@ -171,11 +171,10 @@ Found in design
        above ``vref``, the start-up assist takes that for a charged Cf, and the channel
        pulses by itself (``out`` swings between 0.31 and 0.52 V at 3 nA).
      - minor (the specification asks for 1 nA)
-     - Open. The datasheet limits leakage out of ``in`` to the range that the leakage sweep
-       finds. A higher trip point of the assist needs the core redrawn and is left for a
-       later version (design notes).
-     - row ``startup`` at 1 nA each way; the leakage sweep of ``make characterise``, which
-       counts a point whose ``out`` has not settled as outside
+     - Closed by entry T1. The replica runs at 34 nA a copy, so Mf carries 10 nA out of
+       ``in`` near its origin, and the assist is removed.
+     - rows ``leakage_out_gain`` and ``leakage_out_spread`` at every corner, and ``startup``
+       with 1 nA each way
 
 Review of the first channel
 ---------------------------
@@ -270,3 +269,90 @@ extracted core.
        schematic. The whole ``signoff run signoff/scarf.toml`` takes about 5 minutes on
        8 cores.
      - CI time in the README
+
+Review of the signed-off channel
+--------------------------------
+
+The channel of run G (every row met on the extracted core) was run at its four corners on
+cases that no row held: overload, a gas-counter signal, double pulses, a Poisson burst,
+leakage of both signs, charge of the wrong sign and a supply step. The plan for feedback of
+both signs, the drawn blocks and the four-channel array was then reviewed with those
+figures. Entries T3 and T6 concern the drawn channel and the array, which are not built
+yet. Figures in the Fix column come from run H of the README on the extracted core, unless
+the design notes are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Mf carries current out of ``in`` only up to its replica current per copy (5 nA at
+       tt), and the start-up assist trips tens of millivolts above ``vref``. The channel
+       pulses by itself from 3 nA out of ``in`` at tt, and a -100 fC hit fires a false
+       trigger 3 to 4.5 us later.
+     - serious
+     - The replica runs at 1.37 uA, 34 nA a copy at tt. The assist is removed, because
+       with that replica the channel settles within 135 us at -40 C and 1.62 V without
+       it. With 10 nA out of ``in`` the 10 fC gain moves by -0.8 to -1.3 %, and a -100 fC
+       hit fires nothing and ``out`` is back within 8 mV in 0.43 to 0.64 us.
+     - project rows ``leakage_out_gain``, ``leakage_out_spread``,
+       ``negative_hit_triggers`` and ``negative_hit_recovery`` at every corner, ``startup``
+       with 1 nA each way, and the planted fault ``copies_series_resistor_missing``
+   * - T2
+     - With Rx in series with Cpz alone the pole-zero branch leaves a tail that grows with
+       Mf's conductance. Undershoot after 100 fC is 1.15 to 1.55 % with 100 nA into ``in``,
+       and a larger replica current makes it worse.
+     - serious
+     - Rx is removed, so Cpz and the copies reach ``sum`` directly. A second tail of the
+       same kind comes from the CSA's finite rise time, and a 44 kohm resistor in series
+       with Mf alone cancels it at any conductance. Eight 62 um resistor units in series
+       with Mf and one with the copies hold both conductances near 1.5 uS at 100 nA, so
+       the 10 fC gain moves by 0.8 to 2.2 % and the undershoot is at most 0.018 % with
+       100 nA into ``in`` (design notes).
+     - project rows ``leakage_in_gain`` and ``leakage_in_undershoot`` at every corner;
+       ``make mismatch`` runs ``undershoot`` at ss_cold as well
+   * - T3
+     - An output stage returns 34 uA to ``vss`` at the peak of 100 fC, and any resistance
+       that this shares with M1's source is input signal, so three aggressors in an array
+       allow only about 0.33 ohm in all. A capacitance-only extraction cannot see it.
+     - serious
+     - Open. The channel gets an input ground of its own when it is drawn as one cell,
+       and the array bench adds a rail ladder and a package model.
+     - the locked rows ``crosstalk_excursion`` and ``crosstalk_triggers``, once the array
+       is built (``array_four_channel`` in ``signoff/pending``)
+   * - T4
+     - The baseline of ``out`` moves about 1.25 mV per nA of leakage whatever the replica
+       current is, so a threshold set at 1 nA is crossed from about 6 nA into ``in``.
+     - minor
+     - The datasheet tells you to set ``vth`` from the measured baseline, and gives the
+       shift per nA. A baseline holder is a later mode.
+     - ``baseline_shift_mv`` printed by ``leakage_in`` and ``leakage_out``
+   * - T5
+     - A power-up run costs minutes on the extracted core, and the new rows at every
+       corner could push CI past 30 minutes.
+     - minor
+     - The leakage and negative-hit benches start from an operating point. The
+       ``startup`` bench keeps its 250 us, because the 1 Mohm gate filters of the CSA, not
+       the replica, set its 75 to 135 us.
+     - CI time in the README
+   * - T6
+     - A 1 V step on one channel's ``inj`` couples about 0.5 fF into its neighbour's
+       ``in`` over 10 um of parallel metal, which alone uses the crosstalk budget.
+     - minor
+     - Open, for the array: alternate channels are mirrored so that ``inj`` lines face each
+       other, with a ``vss`` shield between channels.
+     - the crosstalk bench with the aggressor hit through ``inj``, once the array is built
+   * - T7
+     - Peaking at ss_hot was 98.4 ns, 1.6 ns under the limit, before the shaper's wiring
+       is extracted.
+     - minor
+     - The shaper's Rs and Cs were sized again after Rx went. Peaking is 79.5 ns at tt and
+       65.4 to 93.5 ns over the corners, and the crossings keep at least 3 ns to each
+       limit (``doc/crossings.rst``).
+     - row ``peaking``; ``make crossings``
+
