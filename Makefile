@@ -25,6 +25,7 @@ layout:
 	@echo "== extracting scarf_core (log in build/layout/extract.log)"
 	cd build/layout && $(MAGIC) ../../layout/scarf_core_extract.tcl > extract.log 2>&1
 	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice build/layout/scarf_core_fingers.spice \
+		build/layout/scarf_core_flat.ext build/layout/scarf_core_cells.txt \
 		build/layout/scarf_core.spice cells/scarf_core.spice cells/scarf_csa.spice cells/scarf_pz.spice
 	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_core.gds doc/scarf_core.png
 	@echo "== drawing scarf_bias (log in build/layout/bias_draw.log)"

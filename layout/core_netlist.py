@@ -34,19 +34,126 @@ def number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
-# Mismatch width of each schematic MOSFET (width times mult), by model, length and total width
-def schematic_widths(paths):
-    widths = collections.defaultdict(set)
+# Devices of each block of the top cell, by block (xcsa gives csa)
+def schematic_blocks(paths):
+    cells, top, body = {}, None, None
     for path in paths:
         for line in read_lines(path):
-            if line[0] not in "Xx":
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                top = top or words[1]
+                body = cells[words[1]] = []
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body.append(line)
+    blocks = {}
+    for line in cells[top]:
+        words = line.split()
+        if words[-1] in cells:
+            devices = (parse_device(device) for device in cells[words[-1]])
+            blocks[words[0].lower().removeprefix("x")] = {name.lower(): values for name, _, _, values in devices}
+    return blocks
+
+
+# The schematic devices that a drawn name stands for: xname itself, or its numbered copies
+def schematic_devices(drawn, blocks):
+    stem = "x" + drawn.lower()
+    found = []
+    for block, devices in blocks.items():
+        copies = sorted((name for name in devices if re.fullmatch(re.escape(stem) + r"_?\d+", name)),
+                        key=lambda name: int(re.search(r"\d+$", name)[0]))
+        if stem in devices or copies:
+            found.append((block, [stem] if stem in devices else copies))
+    if len(found) != 1:
+        sys.exit(f"the drawn device {drawn} stands for {len(found)} schematic devices or sets of copies")
+    return found[0]
+
+
+# Terminals that a device line and an .ext device line share, with the body left out
+def terminals(model, nodes):
+    if MOSFET.match(model):
+        return (nodes[1], *sorted((nodes[0], nodes[2])))
+    if "__res_" in model:
+        return tuple(sorted(nodes[:2]))
+    return tuple(nodes[:2])
+
+
+# Points of the extracted devices, by model and terminals
+def ext_points(path):
+    points = collections.defaultdict(list)
+    with open(path) as ext:
+        for number, line in enumerate(ext, 1):
+            match = re.match(r"device (\w+) (\S+) (-?\d+) (-?\d+) ", line)
+            if line.startswith("device ") and not match:
+                sys.exit(f"{path} line {number}: cannot read the device")
+            if not match:
                 continue
-            _, _, model, values = parse_device(line)
-            if MOSFET.match(model):
-                w, l = number(values["w"]), number(values["l"])
-                copies, mult = number(values.get("m", "1")), number(values.get("mult", "1"))
-                widths[model, round(l, 4), round(w * copies, 3)].add(round(w * mult, 3))
-    return widths
+            kind, model, x, y = match.groups()
+
+            # put the terminals in netlist order, past the substrate and a resistor's body
+            nets = re.findall(r'"([^"]*)"', line)
+            nodes = {"msubckt": nets[2:3] + nets[1:2] + nets[3:4], "rsubckt": nets[2:4]}.get(kind, nets[1:3])
+            points[model, terminals(model, nodes)].append((int(x), int(y)))
+    return points
+
+
+def read_cells(path):
+    cells = []
+    with open(path) as listing:
+        for number, line in enumerate(listing, 1):
+            if not re.fullmatch(r"\S+_\S+( -?\d+){4}", line.strip()):
+                sys.exit(f"{path} line {number}: expected a cell name and four coordinates")
+            name, *box = line.split()
+            cells.append((name, *map(int, box)))
+    return cells
+
+
+# Name of the drawn device that holds every point of a key (row_name_copy)
+def drawn_device(key, points, cells):
+    if key not in points:
+        sys.exit(f"{' '.join(key[1])}: no {key[0]} in the .ext file has these terminals")
+    found = set()
+    for x, y in points[key]:
+        holders = [name for name, x1, y1, x2, y2 in cells if x1 <= x <= x2 and y1 <= y <= y2]
+        if not holders:
+            sys.exit(f"{' '.join(key[1])}: an extracted {key[0]} lies outside every drawn cell")
+        found.update(name.split("_")[1] for name in holders)
+    if len(found) != 1:
+        sys.exit(f"{' '.join(key[1])}: the extracted {key[0]} lies in the cells of {len(found)} drawn devices "
+                 f"({' '.join(sorted(found))})")
+    return found.pop()
+
+
+# Schematic name of every device line. A series resistor's segments are numbered from the left,
+# where the drawing puts its first end, and a merged set of copies takes the name that they share.
+def device_names(devices, points, cells, blocks):
+    names, dummies, drawn = {}, 0, collections.defaultdict(list)
+    for index, (_, nodes, model, _) in enumerate(devices):
+        if len(set(nodes[:3 if MOSFET.match(model) else 2])) == 1:
+            dummies += 1
+            names[index] = (f"Xdummy{dummies}", None)
+            continue
+        key = (model, terminals(model, nodes))
+        drawn[drawn_device(key, points, cells)].append((min(points[key]), index))
+
+    for name, lines in drawn.items():
+        block, schematic = schematic_devices(name, blocks)
+        lines = [index for _, index in sorted(lines)]
+        if len(schematic) == 1 and len(lines) == 1:
+            labels = schematic
+        elif len(schematic) == 1:
+            labels = [f"{schematic[0]}_{k}" for k in range(1, len(lines) + 1)]
+        elif len(lines) == len(schematic):
+            labels = schematic
+        elif len(lines) == 1:
+            labels = [re.sub(r"_?\d+$", "", schematic[0])]
+        else:
+            sys.exit(f"the drawn device {name} extracts as {len(lines)} devices for "
+                     f"{len(schematic)} schematic ones")
+        alone = blocks[block][schematic[0]] if len(schematic) == 1 and len(lines) == 1 else None
+        names.update((index, (f"X{block}_{label}", alone)) for index, label in zip(lines, labels))
+    return names
 
 
 def group_key(nodes, model, values):
@@ -76,22 +183,26 @@ def node_name(node):
     return node.replace("#", "").replace("/", "_")
 
 
-def convert(merged, fingers, ports, widths):
+def convert(merged, fingers, ports, points, cells, blocks):
     totals, counts = finger_totals(fingers)
-    out, nodes_on_devices, capacitors = [], set(), []
+    devices, capacitors = [], []
     for line in merged:
         first = line.split()[0].lower()
-        if first in (".subckt", ".ends", ".end"):
-            continue
-        if first.startswith("c"):
+        if first.startswith("x"):
+            devices.append(parse_device(line))
+        elif first.startswith("c"):
             name, a, b, value = line.split()[:4]
             capacitors.append((name, node_name(a), node_name(b), value))
-            continue
-        name, nodes, model, values = parse_device(line)
-        nodes = [node_name(node) for node in nodes]
+        elif first not in (".subckt", ".ends", ".end"):
+            sys.exit(f"cannot read the extracted line {line}")
+
+    names = device_names(devices, points, cells, blocks)
+    out, nodes_on_devices = [], set()
+    for index, (_, raw, model, values) in enumerate(devices):
+        name, schematic = names[index]
+        nodes = [node_name(node) for node in raw]
         nodes_on_devices.update(nodes)
         if MOSFET.match(model):
-            raw = parse_device(line)[1]
             key = group_key(raw, model, values)
             copies = int(number(values.pop("m", "1")))
             if counts[key] != copies:
@@ -107,8 +218,9 @@ def convert(merged, fingers, ports, widths):
             # The merged device draws the mismatch of the schematic device that it stands for.
             # Fingers that stand for separate schematic devices draw it as one wide device.
             finger = number(values["w"])
-            found = widths.get((model, round(number(values["l"]), 4), round(finger * copies, 3)), set())
-            mult = next(iter(found)) / finger if len(found) == 1 else copies
+            mult = copies
+            if schematic is not None:
+                mult = number(schematic["w"]) * number(schematic.get("mult", "1")) / finger
             if copies > 1:
                 values["m"] = str(copies)
             if abs(mult - 1) > 1e-6:
@@ -127,6 +239,8 @@ def main():
     parser = argparse.ArgumentParser(description="merge Magic's extracted core into the netlist that is simulated")
     parser.add_argument("merged")
     parser.add_argument("fingers")
+    parser.add_argument("ext", help="Magic's .ext file of the flattened core")
+    parser.add_argument("cells", help="each drawn cell with its outline, in the .ext file's units")
     parser.add_argument("output")
     parser.add_argument("schematic", nargs="+", help="the core's schematic files, the top cell's first")
     args = parser.parse_args()
@@ -134,12 +248,13 @@ def main():
     with open(args.schematic[0]) as schematic:
         head = next(line for line in schematic if line.lower().startswith(".subckt"))
     name, *ports = head.split()[1:]
-    body = convert(read_lines(args.merged), read_lines(args.fingers), ports, schematic_widths(args.schematic))
+    body = convert(read_lines(args.merged), read_lines(args.fingers), ports, ext_points(args.ext),
+                   read_cells(args.cells), schematic_blocks(args.schematic))
     missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in body)]
     if missing:
         sys.exit(f"the extraction has no net for the ports {' '.join(missing)}")
     with open(args.output, "w") as output:
-        output.write(f"* {name}, extracted by Magic with parallel fingers merged\n")
+        output.write(f"* {name}, extracted by Magic with parallel fingers merged and named after the schematic\n")
         output.write(f".subckt {name} {' '.join(ports)}\n")
         output.write("\n".join(body) + "\n")
         output.write(f".ends {name}\n")

@@ -256,7 +256,7 @@ proc plain_row {row entries x y} {
     foreach entry $entries {
         lassign $entry name model w l nf m count nets
         for {set c 0} {$c < $count} {incr c} {
-            set cell ${row}_$name$c
+            set cell ${row}_${name}_$c
             if {$model in {nfet pfet}} {
                 set x [expr {[mos $row $cell $model $w $l $nf $m $nets [expr {$x + 1.05}] $y] }]
             } else {

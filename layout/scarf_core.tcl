@@ -7,6 +7,10 @@
 # Fingers keep the schematic's width, since the kit's models shift with width, except the
 # 200 um output sink, which is folded into fingers of the bias tree's 10 um unit. A device
 # too wide for one row takes several table rows on the same nets.
+# A name is the schematic device's without its leading x, and without its number too for a
+# set of copies (Rd for xrd1 to xrd4). Each placed cell is named row_name_copy, and
+# layout/core_netlist.py names the extracted devices after the cell that holds them, so a
+# name must not contain an underscore.
 set devices {
     input     M1     nfet  5    0.5   180 5  1  {vss in input_drain}
     input     Mv     nfet  5    0.5   1   1  1  {vss xpz.vref xpz.vref}
@@ -104,9 +108,11 @@ source layout/draw.tcl
 # with its own source.
 # Every row is one device to the generator in a tap ring of its own, so that no diffusion
 # lies far from a tap.
-proc finger_array {row model w l fingers rows nets reference x y} {
+proc finger_array {row main reference x y} {
+    lassign $main name model w l fingers rows - nets
+    lassign $reference reference_name - - - - - - reference_nets
     lassign $nets source gate drain
-    lassign $reference ref_source ref_gate ref_drain
+    lassign $reference_nets ref_source ref_gate ref_drain
     set half [expr {$fingers / 2}]
     if {$fingers % 2} {error "$nets: the fingers of a row must split in two halves"}
     set nf [expr {$half + 2}]
@@ -130,17 +136,17 @@ proc finger_array {row model w l fingers rows nets reference x y} {
     for {set r 0} {$r < $rows} {incr r} {
         set params [mos_params $model $w $l $nf 1 0]
         set cursor [expr {$ring_x1 + 1.4}]
-        lassign [place ${model}_01v8 ${row}_left$r $cursor $y_row $params] left_origin left_outline
+        lassign [place ${model}_01v8 ${row}_${name}_left$r $cursor $y_row $params] left_origin left_outline
         set xd_left [expr {[lindex $left_outline 2] + 0.75}]
         set edge [expr {[lindex $left_outline 2] - [lindex $left_outline 0] - $nf * $pitch}]
         set slot_x [expr {$xd_left + 0.75}]
         set slot_params [mos_params $model $w $l 3 1 0]
         if {$r == $centre_row} {
-            lassign [place ${model}_01v8 ${row}_reference $slot_x $y_row $slot_params] slot_origin slot_outline
+            lassign [place ${model}_01v8 ${row}_$reference_name $slot_x $y_row $slot_params] slot_origin slot_outline
         }
         set slot_right [expr {$slot_x + 3 * $slot_pitch + $edge}]
         set xd_right [expr {$slot_right + 0.75}]
-        lassign [place ${model}_01v8 ${row}_right$r [expr {$xd_right + 0.75}] $y_row $params] right_origin right_outline
+        lassign [place ${model}_01v8 ${row}_${name}_right$r [expr {$xd_right + 0.75}] $y_row $params] right_origin right_outline
         set yc [lindex $left_origin 1]
         set ys [expr {$yc + $w / 4.0}]
         set yd [expr {$yc - $w / 4.0}]
@@ -243,7 +249,7 @@ proc matched_row {row entries x y} {
     set order {}
     foreach entry $entries {
         lassign $entry name model w l nf m count nets
-        for {set c 0} {$c < $count} {incr c} {lappend order [list $name$c $nets]}
+        for {set c 0} {$c < $count} {incr c} {lappend order [list ${name}_$c $nets]}
     }
     set middle [lindex $order 0]
     set copies [lrange $order 1 end]
@@ -315,13 +321,14 @@ proc capacitor_array {row entries x y} {
         }
     }
 
-    # place units
+    # place units, each cell named after its entry
+    array set unit_name [list inner $inner_name outer $outer_name dummy dummy]
     set rows_with_inner {}
     for {set i 0} {$i < $grid_rows} {incr i} {
         for {set j 0} {$j < $grid_columns} {incr j} {
             set ox($j) [expr {$x + $j * $px + $w / 2.0 + 0.93}]
             set oy($i) [expr {$y + $i * $py + $l / 2.0 + 0.2}]
-            place cap_mim_m3_1 ${row}_$i.$j [expr {$ox($j) - $w / 2.0 - 0.93}] [expr {$oy($i) - $l / 2.0 - 0.2}] [list w $w l $l]
+            place cap_mim_m3_1 ${row}_$unit_name($kind($i,$j))_$i.$j [expr {$ox($j) - $w / 2.0 - 0.93}] [expr {$oy($i) - $l / 2.0 - 0.2}] [list w $w l $l]
             if {$kind($i,$j) eq "dummy"} {
                 rect metal4 [expr {$ox($j) + $w / 2.0 - 1.0}] [expr {$oy($i) - 0.5}] [expr {$ox($j) + $w / 2.0 + 0.5}] [expr {$oy($i) + 0.5}]
             }
@@ -471,12 +478,10 @@ foreach row $row_order {
     puts "drawing row $row"
     switch $row {
         input {
-            lassign [lindex $entries 0] - model w l nf m - nets
-            lassign [finger_array $row $model $w $l $nf $m $nets [lindex [lindex $entries 1] 7] 0 $y] x_end top
+            lassign [finger_array $row [lindex $entries 0] [lindex $entries 1] 0 $y] x_end top
         }
         nwell {
-            lassign [lindex $entries 0] - model w l nf m - nets
-            lassign [finger_array $row $model $w $l $nf $m $nets [lindex [lindex $entries 1] 7] 0 $y] x_end top
+            lassign [finger_array $row [lindex $entries 0] [lindex $entries 1] 0 $y] x_end top
             lassign [plain_row $row [lrange $entries 2 end] $x_end $y] x_end top_plain
             rect nwell 0 [expr {$y - 0.4}] [expr {$x_end - 0.3}] [expr {max($top, $top_plain) - 0.2}]
             set top [expr {max($top, $top_plain)}]

@@ -5,6 +5,15 @@ drc off
 gds readonly true
 gds read scarf_core.gds
 load scarf_core
+
+# outline of every device cell, which names the devices inside it
+set outlines [open scarf_core_cells.txt w]
+foreach use [cellname list childinst scarf_core] {
+    select cell $use
+    puts $outlines "$use [box values]"
+}
+close $outlines
+
 select top cell
 flatten scarf_core_flat
 load scarf_core_flat

@@ -6,6 +6,7 @@ import io
 import math
 import re
 import subprocess
+import tomllib
 from collections import namedtuple
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from scarf_measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/scarf.toml"
+CHANNEL = "cells/scarf_channel.spice"
 NETLIST = "the extracted core with the schematic shaper, discriminator and bias tree"
 CORE = "scarf_core"
 JOBS = 4
@@ -231,118 +233,17 @@ def read_breakdown(path):
     return rows, total
 
 
-# Schematic names of the extracted core's devices
-
-Device = namedtuple("Device", "name nets model length width")
-
-PERMUTATIONS = {4: ((0, 1, 2, 3), (2, 1, 0, 3)), 3: ((0, 1, 2), (1, 0, 2))}
-
-
-def device_lines(path):
-    lines = []
-    for line in measure.read_text(path).splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
+# Channel instances of the cells that signoff extracts from their own layout
+def renumbered_blocks(config=ROOT / CONFIG, channel=ROOT / CHANNEL):
+    cells = tomllib.loads(measure.read_text(config)).get("cell", [])
+    drawn = {cell["name"] for cell in cells if "layout" in cell and "extracted" not in cell}
+    lines = (line.split() for line in measure.read_text(channel).splitlines())
+    return {words[0].lower() for words in lines if len(words) > 1 and words[0][0] in "Xx" and words[-1] in drawn}
 
 
-def parse_device(words, prefix="", nets=None):
-    model_at = next((k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
-    if model_at is None:
-        return None
-    model = words[model_at]
-    values = dict(word.lower().split("=", 1) for word in words[model_at + 1:] if "=" in word)
-    terminals = [nets.get(net, prefix + net) if nets is not None else net for net in words[1:model_at]]
-    if len(terminals) not in PERMUTATIONS:
-        return None
-    length = round(spice_number(values.get("l", "0")), 4)
-    width = round(spice_number(values["w"]) * spice_number(values.get("m", "1")), 3) if "w" in values else None
-    return Device(prefix + words[0].lower(), tuple(terminals), model, length, width)
-
-
-def flatten(paths, top):
-    cells, body = {}, None
-    for path in paths:
-        for line in device_lines(path):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                body = cells.setdefault(words[1], (words[2:], []))[1]
-            elif words[0].lower() == ".ends":
-                body = None
-            elif body is not None:
-                body.append(words)
-    if top not in cells:
-        raise MeasureError(f"no subcircuit {top} in {', '.join(str(path) for path in paths)}")
-
-    devices = []
-
-    def expand(cell, prefix, nets):
-        for words in cells[cell][1]:
-            if words[-1] in cells:
-                ports = cells[words[-1]][0]
-                inner = {port: nets.get(net, prefix + net) for port, net in zip(ports, words[1:-1])}
-                expand(words[-1], prefix + words[0].lower() + ".", inner)
-            elif device := parse_device(words, prefix, nets):
-                devices.append(device)
-
-    expand(top, "", {port: port for port in cells[top][0]})
-    return devices
-
-
-def schematic_names(extracted_path, schematic_paths, top=CORE):
-    extracted = [device for words in (line.split() for line in device_lines(extracted_path))
-                 if words[0][0] in "Xx" and (device := parse_device(words))]
-    schematic = flatten(schematic_paths, top)
-    known = {net for device in schematic for net in device.nets}
-    net_map = {}
-
-    def orders(mine, theirs):
-        found = []
-        for order in PERMUTATIONS[len(mine.nets)]:
-            pairs = [(mine.nets[k], theirs.nets[j]) for k, j in enumerate(order)]
-            if all(net_map.get(net, net) == other if net in known or net in net_map else True
-                   for net, other in pairs):
-                found.append(pairs)
-        return found
-
-    def same_kind(mine, theirs):
-        return mine.model == theirs.model and mine.length == theirs.length and len(mine.nets) == len(theirs.nets)
-
-    names, free = {}, list(schematic)
-    changed = True
-    while changed:
-        changed = False
-        for device in extracted:
-            if device.name in names:
-                continue
-            options = [other for other in free if same_kind(device, other) and other.width == device.width
-                       and orders(device, other)]
-            alike = options and all(other.nets == options[0].nets for other in options)
-            if not alike:
-                continue
-            chosen = min(options, key=lambda other: other.name)
-            names[device.name] = chosen.name
-            free.remove(chosen)
-            fits = orders(device, chosen)
-            if len(fits) == 1:
-                net_map.update((net, other) for net, other in fits[0] if net not in known)
-            changed = True
-
-    # Parallel schematic devices that the extraction merged into one
-    for device in extracted:
-        if device.name in names or device.width is None:
-            continue
-        group = [other for other in free if same_kind(device, other) and orders(device, other)]
-        if len(group) > 1 and all(other.nets == group[0].nets for other in group) \
-                and abs(sum(other.width for other in group) - device.width) < 1e-3:
-            base = re.sub(r"\d+$", "", group[0].name)
-            names[device.name] = f"{base} ({len(group)} in parallel)"
-            for other in group:
-                free.remove(other)
-    return names
+def device_label(label, renumbered):
+    block = label.split(".")[0]
+    return block if block in renumbered else label
 
 
 # Tables
@@ -662,26 +563,26 @@ class Characterisation:
             amplitudes[charge] = point.figures["amplitude_mv"]
         return amplitudes
 
-    def breakdown(self, plain_folder, extracted, schematics):
+    def breakdown(self, plain_folder):
         path = plain_folder / "spec" / "noise" / "ss_hot" / "post.log"
         rows, total = read_breakdown(path)
-        names = schematic_names(extracted, schematics)
-        table, shown = [], []
-        for label, enc, thermal, flicker in rows:
-            device = label
-            if label.startswith("xcore."):
-                device = "xcore." + names.get(label.removeprefix("xcore."), label.removeprefix("xcore."))
-            table.append([label, device, f"{enc:.1f}", f"{thermal:.1f}", f"{flicker:.1f}"])
-            shown.append([device, f"{enc:.1f}", f"{thermal:.1f}", f"{flicker:.1f}"])
+        renumbered = renumbered_blocks()
+        table = [[device_label(label, renumbered), f"{enc:.1f}", f"{thermal:.1f}", f"{flicker:.1f}"]
+                 for label, enc, thermal, flicker in rows]
         self.write("characterisation_enc_devices.csv", csv_text(
             self.comment(["ss_hot"]) + f", 20 pF, total {total:.1f} e rms",
-            ["extracted", "device", "enc_e", "thermal_e", "flicker_e"], table))
+            ["device", "enc_e", "thermal_e", "flicker_e"], table))
         self.sections.append(section("ENC by device", (
             "This is the per-device output of ``scripts/noise_breakdown.py`` for the plain ``noise`` run at "
-            f"ss_hot with 20 pF, whose total is {total:.1f} e rms. Each extracted device of the core is named "
-            "after the schematic device that it stands for, found by model, size and connections. The data "
-            "is in ``doc/characterisation_enc_devices.csv``.\n\n"
-            + rst_table(["Device", "ENC (e rms)", "Thermal (e rms)", "1/f (e rms)"], shown))))
+            f"ss_hot with 20 pF, whose total is {total:.1f} e rms. ``make layout`` names each device of the "
+            "extracted core after the schematic device that it stands for, with its block in front "
+            "(``xcore.xcsa_xm1`` is ``xm1`` in ``xcsa``). The segments of a series resistor are numbered "
+            "along it (``xcsa_xrb1_1`` to ``xcsa_xrb1_40``), and copies merged into one device carry the name "
+            "that they share (``xpz_xmpz``). "
+            + (f"``signoff`` extracts {', '.join(f'``{block}``' for block in sorted(renumbered))} from its "
+               "own layout and renumbers the devices, so those rows name the block only. " if renumbered else "")
+            + "The data is in ``doc/characterisation_enc_devices.csv``.\n\n"
+            + rst_table(["Device", "ENC (e rms)", "Thermal (e rms)", "1/f (e rms)"], table))))
 
     def report(self, head):
         failures = ("Every simulation gave its figures.\n" if not self.failures else
@@ -739,9 +640,6 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="read the logs of earlier runs, simulate nothing")
     parser.add_argument("--rerun", nargs="+", default=[], choices=[sweep.name for sweep in SWEEPS],
                         help="simulate only these sweeps and read the logs of the others")
-    parser.add_argument("--extracted", default="build/layout/scarf_core.spice")
-    parser.add_argument("--schematic", nargs="+",
-                        default=["cells/scarf_core.spice", "cells/scarf_csa.spice", "cells/scarf_pz.spice"])
     args = parser.parse_args()
     build, output = ROOT / args.build, ROOT / args.output
     if not output.is_dir():
@@ -754,7 +652,7 @@ def main():
     two, close = work.double_pulse()
     amplitudes = work.shapes()
     fits = work.linearity(amplitudes)
-    work.breakdown(plain_folder, ROOT / args.extracted, [ROOT / path for path in args.schematic])
+    work.breakdown(plain_folder)
 
     title = "SCARF characterisation"
     head = (f"{'=' * len(title)}\n{title}\n{'=' * len(title)}\n\n"

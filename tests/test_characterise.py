@@ -188,25 +188,20 @@ class FindingTest(unittest.TestCase):
             characterise.line_fit([(1.0, 8.0), (2.0, 16.0), (2.0, 16.1)])
 
 
-class NamesTest(unittest.TestCase):
-    def test_schematic_names(self):
-        progress("extracted devices named after the schematic")
-        names = characterise.schematic_names(CASES / "extracted.spice", [CASES / "schematic.spice"], top="core")
-        self.assertEqual(names, {
-            "x0": "xamp.xm1",
-            "x1": "xamp.xmload",
-            "x2": "xamp.xmcas",
-            "x3": "xamp.xrd1",
-            "x4": "xamp.xrd2",
-            "x5": "xamp.xmtop",
-            "x6": "xnet.xmpz (3 in parallel)",
-            "x7": "xnet.xrx",
-        })
-
-    def test_missing_top(self):
-        progress("a schematic without the top cell fails")
-        with self.assertRaises(MeasureError):
-            characterise.schematic_names(CASES / "extracted.spice", [CASES / "schematic.spice"], top="scarf_core")
+class BreakdownTest(unittest.TestCase):
+    def test_renumbered_blocks(self):
+        progress("rows of a block that signoff extracts itself name the block only")
+        with tempfile.TemporaryDirectory() as scratch:
+            config, channel = Path(scratch) / "chain.toml", Path(scratch) / "channel.spice"
+            config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\nextracted = "core.spice"\n\n'
+                              '[[cell]]\nname = "bias"\nlayout = "bias.gds"\n\n[[cell]]\nname = "shaper"\n')
+            channel.write_text("* channel\n.subckt channel in out vdd vss\nxbias vdd vss bias\n"
+                               "xcore in mid vdd vss core\nxshaper mid out vdd vss shaper\n.ends channel\n")
+            renumbered = characterise.renumbered_blocks(config, channel)
+        self.assertEqual(renumbered, {"xbias"})
+        labels = ("xbias.x27", "xcore.xcsa_xm1", "xshaper.xms1", "others (241 devices)")
+        self.assertEqual([characterise.device_label(label, renumbered) for label in labels],
+                         ["xbias", "xcore.xcsa_xm1", "xshaper.xms1", "others (241 devices)"])
 
     def test_breakdown(self):
         progress("ENC breakdown of a real noise run")

@@ -191,4 +191,9 @@ between supply wires.
 The simulated netlist is the project's own extraction: capacitance only, with the parallel
 fingers of each device merged into one instance that carries their count as `m`, and the
 `mult` that gives it the mismatch of the schematic device it stands for. `signoff` checks
-that it matches the schematic and holds Magic's capacitance.
+that it matches the schematic and holds Magic's capacitance. Each instance is named after
+that schematic device, with its block in front (`Xcsa_xm1` is `xm1` in `xcsa`), so the
+`.noise` output of the `noise` bench names the schematic's devices. The name comes from the
+drawn cell that holds the device, and a resistor's series segments are numbered along it
+(`Xcsa_xrb1_1` to `Xcsa_xrb1_40`). Copies that Magic merges into one instance carry the name
+that they share (`Xpz_xmpz`), and shorted dummies are `Xdummy1` and so on.
