@@ -38,6 +38,7 @@ FIGURES = {
     "double_pulse": ("single_mv", "second_mv", "second_error_pct", "triggers"),
     "pulse_shape": ("amplitude_mv",),
     "leakage_startup": ("amplitude_mv", "baseline_mv", "ripple_mv"),
+    "undershoot": ("undershoot_pct",),
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -49,12 +50,14 @@ def spice_text(value, unit):
     return "0" if value == 0 else f"{value:g}{unit}"
 
 
+LEAK_GRID = tuple(spice_text(value, "n") for value in LEAK_NA)
+
 SWEEPS = (
     Sweep("plain", ("pulse", "noise"), ("tt", "ss_hot"), None, (None,)),
     Sweep("cdet", ("pulse", "noise"), ("tt", "ss_hot"), "cdet",
           tuple(spice_text(value, "p") for value in CDET_PF)),
-    Sweep("leakage", ("leakage_startup",), ("tt", "ss_hot"), "leak_ramped",
-          tuple(spice_text(value, "n") for value in LEAK_NA)),
+    Sweep("leakage", ("leakage_startup",), ("tt", "ss_hot"), "leak_ramped", LEAK_GRID),
+    Sweep("undershoot", ("undershoot",), ("tt", "ss_hot"), "leak", LEAK_GRID),
     Sweep("double_pulse", ("double_pulse",), ("tt",), "spacing",
           tuple(spice_text(value, "n") for value in SPACING_NS)),
     Sweep("pulse_shape", ("pulse_shape",), ("tt",), "q",
@@ -184,6 +187,28 @@ def leakage_range(amplitudes, nominal=NOMINAL_LEAK, tolerance=GAIN_TOLERANCE):
             inside = leak
         sides[sign] = (inside, outside)
     return sides
+
+
+def figure_by_leak(points, name):
+    return {spice_number(value): None if point.failed else point.figures[name] for value, point in points.items()}
+
+
+def between(figures, low, high):
+    return {leak: figure for leak, figure in figures.items() if low <= leak <= high}
+
+
+# Fit the baseline in mV against the leakage in nA over the points from one limit to the other
+def baseline_slope(baselines, sides):
+    points = [(leak * 1e9, baseline) for leak, baseline in between(baselines, sides[-1][0], sides[1][0]).items()]
+    return line_fit(points)[0] if len(points) >= 3 else None
+
+
+# Largest undershoot from the nominal leakage to one limit, with where it is and how many runs failed
+def largest_undershoot(undershoots, inside, nominal=NOMINAL_LEAK):
+    span = between(undershoots, min(inside, nominal), max(inside, nominal))
+    ran = {leak: undershoot for leak, undershoot in span.items() if undershoot is not None}
+    leak = max(ran, key=ran.get, default=None)
+    return leak, ran.get(leak), len(span) - len(ran)
 
 
 # The least spacing from which every wider spacing is accepted, so a lucky gap does not count
@@ -389,26 +414,27 @@ class Characterisation:
         return plain_folder
 
     def leakage(self):
-        sweep = SWEEPS[2]
+        sweep, undershoot_sweep = SWEEPS[2], SWEEPS[3]
         _, points = self.run(sweep)
-        rows, changes, limits, excused = [], {}, [], set()
+        _, undershoot_points = self.run(undershoot_sweep)
+        rows, changes, limits, excused, slopes = [], {}, [], set(), {}
         for corner in sweep.corners:
             pulses = by_value(points, "leakage_startup", corner)
-            ripples = {spice_number(value): None if point.failed else point.figures["ripple_mv"]
-                       for value, point in pulses.items()}
-            heights = {spice_number(value): None if point.failed else point.figures["amplitude_mv"]
-                       for value, point in pulses.items()}
+            hits = by_value(undershoot_points, "undershoot", corner)
+            ripples, heights = figure_by_leak(pulses, "ripple_mv"), figure_by_leak(pulses, "amplitude_mv")
+            baselines, undershoots = figure_by_leak(pulses, "baseline_mv"), figure_by_leak(hits, "undershoot_pct")
 
             # A point whose out still moves before the hit has no gain to speak of
             amplitudes = {leak: height if height is None or ripples[leak] <= RIPPLE_MV else math.nan
                           for leak, height in heights.items()}
             sides = leakage_range(amplitudes)
             reference = amplitudes[NOMINAL_LEAK]
+            slopes[corner] = baseline_slope(baselines, sides)
 
             # A failed run past the first point outside the band does not move the limit
             for sign, (inside, outside) in sides.items():
                 if outside is not None and amplitudes[outside] is not None:
-                    for value, point in pulses.items():
+                    for value, point in [*pulses.items(), *hits.items()]:
                         if point.failed and sign * (spice_number(value) - outside) > 0:
                             excused.add((point.bench, point.corner, value))
                 side = "into in" if sign > 0 else "out of in"
@@ -417,12 +443,15 @@ class Characterisation:
                     reason = " (run failed)"
                 elif outside is not None and math.isnan(amplitudes[outside]):
                     reason = f" (out moves by {ripples[outside]:.0f} mV)"
+                leak, undershoot, failures = largest_undershoot(undershoots, inside)
+                deepest = "failed" if leak is None else f"{undershoot:.3g} at {leak_text(leak)}"
                 limits.append([corner, side, leak_text(inside),
-                               "none in the grid" if outside is None else leak_text(outside) + reason])
+                               "none in the grid" if outside is None else leak_text(outside) + reason,
+                               deepest + (f", {failures} failed run{'s' * (failures > 1)}" if failures else "")])
 
             for value, leak_na in zip(sweep.values, LEAK_NA):
                 leak = spice_number(value)
-                amplitude, ripple = heights[leak], ripples[leak]
+                amplitude, ripple, undershoot = heights[leak], ripples[leak], undershoots[leak]
                 change = None if amplitude is None else 100 * (amplitude / reference - 1)
                 if change is None:
                     within = "failed"
@@ -430,23 +459,39 @@ class Characterisation:
                     within = "no, out not settled"
                 else:
                     within = "yes" if within_band(amplitude, reference) else "no"
-                rows.append([corner, leak_na, printed(amplitude), fixed(change, 2), printed(ripple), within])
-                changes[corner, leak_na] = (printed(amplitude), fixed(change, 2), printed(ripple))
+                rows.append([corner, leak_na, printed(amplitude), fixed(change, 2), printed(ripple), within,
+                             printed(baselines[leak]), printed(undershoot)])
+                changes[corner, leak_na] = (printed(amplitude), fixed(change, 2), printed(ripple),
+                                            printed(undershoot))
         self.fail(sweep, points, excused)
+        self.fail(undershoot_sweep, undershoot_points, excused)
 
         self.write("characterisation_leakage.csv", csv_text(
             self.comment(sweep.corners),
-            ["corner", "leak_na", "amplitude_mv", "change_pct", "ripple_mv", "within_5pct"], rows))
-        for side in ("into in", "out of in"):
+            ["corner", "leak_na", "amplitude_mv", "change_pct", "ripple_mv", "within_5pct", "baseline_mv",
+             "undershoot_pct"], rows))
+
+        # Summary rows
+        by_side = {(limit[0], limit[1]): limit for limit in limits}
+        slope_texts = {corner: "too few points" if slope is None else f"{slope:.3f}"
+                       for corner, slope in slopes.items()}
+        side_rows = {side: [by_side[corner, side] for corner in sweep.corners] for side in ("into in", "out of in")}
+        for side, row in side_rows.items():
             self.summary.append([f"Leakage {side}, last point inside 5 %",
                                  *(limit[2] + (", the next run failed" if limit[3].endswith("(run failed)") else "")
-                                   for corner in sweep.corners for limit in limits
-                                   if limit[0] == corner and limit[1] == side)])
-        shown = [[f"{leak_na}", *(changes[corner, leak_na][k] for corner in sweep.corners for k in range(3))]
+                                   for limit in row)])
+        self.summary.append(["Baseline shift with leakage, fitted inside 5 % (mV/nA)",
+                             *(slope_texts[corner] for corner in sweep.corners)])
+        for side, row in side_rows.items():
+            self.summary.append([f"Undershoot after 100 fC, largest up to the limit {side} (% of peak)",
+                                 *(limit[4] for limit in row)])
+
+        shown = [[f"{leak_na}", *(changes[corner, leak_na][k] for corner in sweep.corners for k in range(4))]
                  for leak_na in LEAK_NA]
         header = ["Leak (nA)"] + [f"{name} {corner}" for corner in sweep.corners
-                                  for name in ("Amplitude (mV)", "Change (%)", "Spread of out (mV)")]
-        failed = any(row[-1] == "failed" for row in rows)
+                                  for name in ("Amplitude (mV)", "Change (%)", "Spread of out (mV)",
+                                               "Undershoot (%)")]
+        failed = any("failed" in row for row in rows)
         self.sections.append(section("Leakage current", (
             f"The ``leakage_startup`` bench powers the channel up with the leakage rising alongside the "
             f"supply, into ``in`` (negative values flow out of it), and gives the {TEST_CHARGE_FC} fC "
@@ -454,15 +499,26 @@ class Characterisation:
             f"nominal 1 nA at the same corner. A point where ``out`` spreads over more than "
             f"{RIPPLE_MV:g} mV in the 50 us before the hit has not settled and counts as outside. The band is "
             f"{100 * GAIN_TOLERANCE:g} %, and each side's limit is the last grid point before the first one "
-            "outside it. The data is in ``doc/characterisation_leakage.csv``.\n\n"
-            + rst_table(["Corner", "Leakage", "Last point inside 5 %", "First point outside"], limits)
-            + "\n"
+            "outside it.\n\n"
+            "The ``undershoot`` bench starts from an operating point with ``leak`` set by ``--at``, sends "
+            "100 fC at 1 us, and gives how far ``out`` falls under its baseline afterwards, in % of the peak. "
+            "The table below gives the largest undershoot between 1 nA and each side's limit, and where it "
+            "occurs.\n\n"
+            + rst_table(["Corner", "Leakage", "Last point inside 5 %", "First point outside",
+                         "Largest undershoot (%)"], limits)
+            + "\nThe baseline of ``out`` (``baseline_mv`` of ``leakage_startup``) follows the leakage because Mf "
+            "carries it. A straight line fitted over the points from one limit to the other gives "
+            + " and ".join(f"{slope_texts[corner]} mV per nA at {corner}" if slopes[corner] is not None
+                           else f"no slope at {corner} (fewer than three points)" for corner in sweep.corners)
+            + ". Set ``vth`` from the baseline that you measure with the detector connected. The baseline and "
+            "undershoot of every point are in ``doc/characterisation_leakage.csv`` along with the table "
+            "below.\n\n"
             + rst_table(header, shown)
-            + ("\nA failed run counts as outside the band, and the Failures section gives its reason.\n"
-               if failed else ""))))
+            + ("\nA failed run is marked failed, and the Failures section gives its reason. A failed "
+               "``leakage_startup`` run counts as outside the band.\n" if failed else ""))))
 
     def double_pulse(self):
-        sweep = SWEEPS[3]
+        sweep = SWEEPS[4]
         _, points = self.run(sweep)
         self.fail(sweep, points)
         records = {spacing: None if point.failed else point.figures
@@ -503,7 +559,7 @@ class Characterisation:
         return two, close
 
     def linearity(self, shape_amplitudes):
-        sweep = SWEEPS[5]
+        sweep = SWEEPS[6]
         _, points = self.run(sweep)
         self.fail(sweep, points)
         pulses = by_value(points, "pulse", "tt")
@@ -549,7 +605,7 @@ class Characterisation:
         return fits
 
     def shapes(self):
-        sweep = SWEEPS[4]
+        sweep = SWEEPS[5]
         folder, points = self.run(sweep)
         self.fail(sweep, points)
         amplitudes = {}

@@ -1,5 +1,6 @@
 # Characterisation driver tests
 
+import csv
 import sys
 import tempfile
 import unittest
@@ -17,6 +18,7 @@ from scarf_measure import MeasureError  # noqa: E402
 
 CDET = characterise.Sweep("cdet", ("pulse", "noise"), ("tt", "ss_hot"), "cdet", ("0", "20p"))
 PLAIN = characterise.SWEEPS[0]
+UNDERSHOOT = characterise.Sweep("undershoot", ("undershoot",), ("tt",), "leak", ("-10n", "1n", "100n"))
 
 # 10 fC amplitudes in mV against leakage in A, 80 mV at the nominal 1 nA
 LEAKAGE = {
@@ -83,6 +85,31 @@ class ReadPointsTest(unittest.TestCase):
                 with self.assertRaises(MeasureError):
                     self.points(garbled)
 
+    def test_undershoot_log(self):
+        progress("undershoot figures from a real run, and a failed undershoot point")
+        points = self.points(case("undershoot_tt.log"), UNDERSHOOT)
+        self.assertEqual(points["undershoot", "tt", "100n"].figures["undershoot_pct"], 0.0060674)
+        self.assertEqual(points["undershoot", "tt", "-10n"].figures["undershoot_pct"], 0.0013975)
+        points = self.points(case("undershoot.log"), characterise.SWEEPS[3])
+        failed = points["undershoot", "ss_hot", "30n"]
+        self.assertTrue(failed.failed)
+        self.assertEqual(failed.failure, "the measure tail_low found nothing, and other figures rest on it")
+        self.assertEqual(sorted(key for key, point in points.items() if point.failed),
+                         [("undershoot", "ss_hot", "30n"), ("undershoot", "tt", "-1000n")])
+
+    def test_garbled_undershoot(self):
+        progress("a garbled or missing undershoot figure fails")
+        text = case("undershoot_tt.log")
+        for name, garbled in (("missing", text.replace(", undershoot_pct=0.0021782", "")),
+                              ("renamed", text.replace("undershoot_pct=0.0021782", "undershoot=0.0021782")),
+                              ("with a unit", text.replace("undershoot_pct=0.0021782", "undershoot_pct=0.0021782%")),
+                              ("not finite", text.replace("undershoot_pct=0.0021782", "undershoot_pct=nan")),
+                              ("cut short", text.replace(", undershoot_pct=0.0021782", ", undershoot_pct"))):
+            with self.subTest(case=name):
+                self.assertNotEqual(garbled, text)
+                with self.assertRaises(MeasureError):
+                    self.points(garbled, UNDERSHOOT)
+
     def test_figure_printed_twice_alike(self):
         progress("a figure printed twice with one value reads as that value")
         text = case("cdet.log")
@@ -142,6 +169,21 @@ class FindingTest(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 characterise.leakage_range(amplitudes)
 
+    def test_baseline_slope(self):
+        progress("baseline slope over the band only, in mV per nA")
+        sides = characterise.leakage_range(LEAKAGE)
+
+        # These residuals are orthogonal to the line over -10 to 30 nA alone, so only that span gives 1.5 mV/nA
+        residuals = {-10e-9: 1.5, 0.0: -2.0, 30e-9: 0.5}
+        baselines = {leak: 427.0 + 1.5e9 * leak + residuals.get(leak, 0.0) for leak in LEAKAGE}
+        baselines.update({-30e-9: 0.0, 100e-9: 900.0})
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                mirrored = {leak: 2 * 427.0 - baseline if sign < 0 else baseline
+                            for leak, baseline in baselines.items()}
+                self.assertAlmostEqual(characterise.baseline_slope(mirrored, sides), sign * 1.5, places=9)
+        self.assertIsNone(characterise.baseline_slope(baselines, {1: (1e-9, 10e-9), -1: (0.0, -1e-9)}))
+
     def test_least_spacing(self):
         progress("least spacing from which every wider one passes, in both orders")
         triggers = {100: 1, 150: 2, 200: 1, 300: 2, 400: 2, 600: 2, 1000: 2}
@@ -186,6 +228,48 @@ class FindingTest(unittest.TestCase):
         self.assertAlmostEqual(found[worst], 10.0 - expected, places=9)
         with self.assertRaises(MeasureError):
             characterise.line_fit([(1.0, 8.0), (2.0, 16.0), (2.0, 16.1)])
+
+
+class LeakageSectionTest(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        folder = Path(self.scratch.name)
+        for name in ("leakage.log", "undershoot.log"):
+            (folder / name).write_text(case(name))
+        self.work = characterise.Characterisation(folder, folder, {"leakage", "undershoot"})
+        self.work.leakage()
+        self.folder = folder
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def test_summary(self):
+        progress("leakage summary with the baseline slope and the largest undershoot inside the band")
+        summary = {row[0]: row[1:] for row in self.work.summary}
+        self.assertEqual(summary["Leakage into in, last point inside 5 %"], ["100 nA", "100 nA"])
+        self.assertEqual(summary["Leakage out of in, last point inside 5 %"], ["-1 nA", "-3 nA"])
+        self.assertEqual(summary["Baseline shift with leakage, fitted inside 5 % (mV/nA)"], ["1.500", "1.250"])
+        self.assertEqual(summary["Undershoot after 100 fC, largest up to the limit into in (% of peak)"],
+                         ["0.0061 at 100 nA", "0.008 at 100 nA, 1 failed run"])
+        self.assertEqual(summary["Undershoot after 100 fC, largest up to the limit out of in (% of peak)"],
+                         ["0.003 at -1 nA", "0.0042 at -3 nA"])
+        self.assertIn("1.500 mV per nA at tt and 1.250 mV per nA at ss_hot", self.work.sections[0])
+
+    def test_failed_undershoot(self):
+        progress("a failed undershoot run inside the band is fatal, one past the limit is not")
+        self.assertEqual(self.work.fatal, 1)
+        inside, past = sorted(self.work.failures)
+        self.assertEqual(inside, "undershoot at ss_hot leak=30n: the measure tail_low found nothing, "
+                                 "and other figures rest on it")
+        self.assertTrue(past.startswith("undershoot at tt leak=-1000n: "))
+        self.assertTrue(past.endswith("past the first point outside the band, so the limit stands"))
+        with open(self.folder / "characterisation_leakage.csv") as table:
+            rows = {(row["corner"], row["leak_na"]): row for row in csv.DictReader(
+                line for line in table if not line.startswith("#"))}
+        self.assertEqual(rows["ss_hot", "30"]["undershoot_pct"], "failed")
+        self.assertEqual(rows["ss_hot", "30"]["within_5pct"], "yes")
+        self.assertEqual(rows["tt", "100"]["undershoot_pct"], "0.0061")
+        self.assertEqual(rows["tt", "100"]["baseline_mv"], "577")
 
 
 class BreakdownTest(unittest.TestCase):

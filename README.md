@@ -122,7 +122,7 @@ everything that failed is on the pending list.
 | `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
 | `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
 | `make records` | fits the model at tt and ss_hot with the `model` bench, runs its long records, near-threshold records, rate sweep and 1 fC linearity steps, and one short record on the extracted channel for the speed ratio, then writes `doc/records.rst` and `doc/records_baseline.csv`, failures too |
-| `make characterise` | runs the datasheet sweeps on the extracted core (detector capacitance, leakage, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
+| `make characterise` | runs the datasheet sweeps on the extracted core (detector capacitance, leakage with the baseline and undershoot it brings, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
