@@ -15,13 +15,17 @@ sim:
 test: layout
 	$(PYTHON) scripts/run_tests.py
 
-# core GDS, its merged extraction and its picture
+# core and discriminator GDS, the core's merged extraction and both pictures
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	@echo "== drawing scarf_core (log in build/layout/draw.log)"
 	$(MAGIC) layout/scarf_core.tcl > build/layout/draw.log 2>&1
 	@test -s build/layout/scarf_core.gds || { grep -i error build/layout/draw.log; exit 1; }
+	@echo "== drawing scarf_disc (log in build/layout/draw_disc.log)"
+	$(MAGIC) layout/scarf_disc.tcl > build/layout/draw_disc.log 2>&1
+	@test -s build/layout/scarf_disc.gds || { grep -i error build/layout/draw_disc.log; exit 1; }
+	$(PYTHON_EXE) layout/core_png.py build/layout/scarf_disc.gds doc/scarf_disc.png
 	@echo "== extracting scarf_core (log in build/layout/extract.log)"
 	cd build/layout && $(MAGIC) ../../layout/scarf_core_extract.tcl > extract.log 2>&1
 	$(PYTHON) layout/core_netlist.py build/layout/scarf_core_merged.spice build/layout/scarf_core_fingers.spice \

@@ -594,3 +594,27 @@ can do. A first version of the bench, with the fixture's fixed source, showed ex
 tt with 50 nA and more. With the leakage rising, the gain stays within 5 % up to 100 nA into
 ``in`` at tt and ss_hot, and ``out`` settles down to 1 nA out of ``in`` at tt and 3 nA at
 ss_hot (``make characterise``).
+
+Discriminator wiring on sense
+-----------------------------
+
+The first drawing of ``scarf_disc`` ran every net that left its row to a spine at the right
+edge. Signoff's extraction put 47 fF of wiring on ``sense`` and 39 fF on ``decision``, and
+with that block in the channel the 2 fC hit of ``walk`` gave no trigger at tt and ``chain``
+counted one bad hit (``signoff sim`` at tt). ``sense`` idles about 420 mV under
+``reference``, where the clamp holds it, and a small hit must slew it across that gap with a
+fraction of a microampere. Capacitors added to the schematic discriminator give the cost in
+``walk``. Each femtofarad on ``sense`` delays the 2 fC trigger by about 1.1 ns at tt and
+1.4 ns at ss_hot, and each on ``decision`` by about 0.8 ns at ss_hot. 60 fF on ``mirror``
+with 30 fF on ``tail``, or 35 fF on ``trig``, moved it by less than 1.5 ns at tt.
+
+The drawing now puts the mirror row under the pair row, with xm5 and the clamp at the left of
+the pair row and xp5 and xp7 at the left of the mirror row. ``sense`` and ``decision`` meet
+in the channel between the two rows, which carries nothing else, and need no spine. The
+extraction gives them 10.3 and 4.8 fF, and ``chain`` has no bad hit at any corner. The 2 fC
+trigger takes 88.4 ns at tt and 111.1 ns at ss_hot, against 67.6 and 85.1 ns with the
+schematic discriminator in run G, so ``small_hit_trigger`` fails at ss_hot and is listed in
+``signoff/pending`` (one ``signoff run signoff/scarf.toml`` on this drawing). Two matched
+rows and the second stage need about 10 fF on ``sense``, so the margin has to come from the
+circuit, with more current in the first stage or a clamp that holds ``sense`` nearer to
+``reference``.

@@ -269,3 +269,30 @@ proc plain_row {row entries x y} {
     }
     return [list $x [expr {$top + 1.0}]]
 }
+
+# Run each pin's riser on metal 3 to its track, tracks($channel,$net) for the channel that
+# the pin names, and each track along to its net's spine where spine($net) is set.
+# A spine's reach, low($net) to high($net), grows to every track that meets it.
+proc route_pins {} {
+    global pins tracks spine low high
+    foreach pin $pins {
+        lassign $pin channel net x y
+        set track $tracks($channel,$net)
+        vwire metal3 $x $y $track 0.4
+        via3 $x $track
+        lappend ends($channel,$net) $x
+    }
+    foreach key [array names ends] {
+        lassign [split $key ,] channel net
+        set track $tracks($key)
+        set xs [lsort -real $ends($key)]
+        set x2 [lindex $xs end]
+        if {[info exists spine($net)]} {
+            set x2 $spine($net)
+            via3 $x2 $track
+            set low($net) [expr {min($low($net), $track)}]
+            set high($net) [expr {max($high($net), $track)}]
+        }
+        hwire metal4 $track [expr {[lindex $xs 0] - 0.2}] [expr {max($x2, [lindex $xs 0] + 0.4) + 0.2}] 0.4
+    }
+}

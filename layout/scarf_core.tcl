@@ -464,7 +464,6 @@ proc channel_tracks {row base} {
 
 # Draw the rows from the bottom up
 set shields {}
-set rows_drawn {}
 set y 0
 set right 0
 foreach row $row_order {
@@ -498,7 +497,6 @@ foreach row $row_order {
         }
     }
     set right [expr {max($right, $x_end)}]
-    lappend rows_drawn $row
     set y [expr {[channel_tracks $row [expr {$top + 0.8}]] + $row_gap}]
 }
 
@@ -535,29 +533,7 @@ for {set k 0} {$k < [llength $slots]} {incr k} {
 }
 
 # Run risers from the pins to their tracks, and tracks along the channel to the spines
-foreach row $rows_drawn {
-    foreach pin $pins {
-        lassign $pin pin_row net x y
-        if {$pin_row ne $row} continue
-        set track $tracks($row,$net)
-        vwire metal3 $x $y $track 0.4
-        via3 $x $track
-        lappend ends($row,$net) $x
-    }
-}
-foreach key [array names ends] {
-    lassign [split $key ,] row net
-    set track $tracks($key)
-    set xs [lsort -real $ends($key)]
-    set x2 [lindex $xs end]
-    if {[info exists spine($net)]} {
-        set x2 $spine($net)
-        via3 $x2 $track
-        set low($net) [expr {min($low($net), $track)}]
-        set high($net) [expr {max($high($net), $track)}]
-    }
-    hwire metal4 $track [expr {[lindex $xs 0] - 0.2}] [expr {max($x2, [lindex $xs 0] + 0.4) + 0.2}] 0.4
-}
+route_pins
 foreach exit $exits {
     lassign $exit net layer y x
     set x2 $spine($net)

@@ -117,7 +117,7 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `chain` bench at tt and prints its figures |
-| `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, and redraws `doc/scarf_core.png` |
+| `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, draws the discriminator into `build/layout/scarf_disc.gds`, and redraws `doc/scarf_core.png` and `doc/scarf_disc.png` |
 | `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
 | `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
 | `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
@@ -152,8 +152,8 @@ offset and start-up figures.
 | `sweeps/` | the crossing and mismatch configurations, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the model, their recorded inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `layout/` | the core's Magic drawing script, its extraction script and netlist merger, and the picture script |
-| `doc/` | the datasheet, the design review table, the design notes, the crossing, mismatch, characterisation and long-record results, the datasheet figures and the picture of the drawn core |
+| `layout/` | the Magic drawing scripts of the core and the discriminator with their shared procedures (`draw.tcl`), the core's extraction script and netlist merger, and the picture script |
+| `doc/` | the datasheet, the design review table, the design notes, the crossing, mismatch, characterisation and long-record results, the datasheet figures and the pictures of the drawn core and discriminator |
 
 The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
 which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
