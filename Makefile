@@ -44,7 +44,7 @@ crossings mismatch: layout
 	tail -n 1 build/$@.log
 	$(PYTHON) scripts/sweep_table.py sweeps/$@.toml build/signoff/$@/spec/values.csv \
 		--title "SCARF $@ results" --command "make $@" --output doc/$@.rst \
-		--netlist "the extracted core with the schematic shaper, discriminator and bias tree"
+		--netlist "the extracted core, discriminator and bias tree with the schematic shaper"
 
 # Fit the model at tt and ss_hot, then run its long records and full linearity on it.
 # The report is written when a corner fails too.

@@ -698,8 +698,14 @@ the pair row and xp5 and xp7 at the left of the mirror row. ``sense`` and ``deci
 in the channel between the two rows, which carries nothing else, and need no spine. The
 extraction gives them 10.3 and 4.8 fF, and ``chain`` has no bad hit at any corner. The 2 fC
 trigger takes 88.4 ns at tt and 111.1 ns at ss_hot, against 67.6 and 85.1 ns with the
-schematic discriminator in run G, so ``small_hit_trigger`` fails at ss_hot and is listed in
-``signoff/pending`` (one ``signoff run signoff/scarf.toml`` on this drawing). Two matched
-rows and the second stage need about 10 fF on ``sense``, so the margin has to come from the
-circuit, with more current in the first stage or a clamp that holds ``sense`` nearer to
-``reference``.
+schematic discriminator in run G, so ``small_hit_trigger`` failed at ss_hot (one
+``signoff run signoff/scarf.toml`` on this drawing, with the shaper of run G). Two matched
+rows and the second stage need about 10 fF on ``sense``, so the margin had to come from the
+circuit. With the shaper of this version the same drawing gave 99.2 ns at ss_hot, 0.8 ns
+inside the row. The replica on ``vth`` (``xpr``) now carries twice its current, so the input
+pair runs at twice its current and slews ``sense`` twice as fast. Doubled alone, it took
+ss_hot to 86.1 ns but ss_cold from 71.7 to 73.9 ns and the hysteresis down to 2.6 mV, so the
+idle clamp's source (``xpk``) and the hysteresis sink (``xsh``, 1.4 um instead of 1 um) were
+raised with it. The 2 fC trigger then takes 69.5 to 86.6 ns over the corners and the
+hysteresis is 4.1 to 5.3 mV (``walk`` and ``disc_trip`` in single ``signoff sim`` runs on
+the extracted discriminator).

@@ -224,7 +224,7 @@ proc mos {row name model w l nf m nets x y {guard 1}} {
 # Resistor in series segments, lower left at (x, y). Returns the next free x.
 proc resistor {row name model w l segments nets x y} {
     lassign $nets end_a end_b
-    set piece [expr {$l / $segments}]
+    set piece [expr {double($l) / $segments}]
     lassign [place res_high_po_$model $name $x $y [list l $piece nx $segments snake 0 guard 1]] origin outline
     lassign $origin ox oy
     lassign $outline x1 y1 x2 y2

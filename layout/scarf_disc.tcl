@@ -29,12 +29,12 @@ set devices {
     bias    xs5  nfet  2    1    1  {vss vbn tail}
     bias    xn7  nfet  1    1    1  {vss vbn trig}
     bias    xnh  nfet  2    2    1  {vss hysteresis_bias hysteresis_bias}
-    bias    xsh  nfet  1    2    1  {vss hysteresis_bias hysteresis_sink}
+    bias    xsh  nfet  1.4  2    1  {vss hysteresis_bias hysteresis_sink}
     bias    xmb  nfet  1    1    1  {vth gate_bias gate_bias}
 
     pmos    xpb  pfet  20   1    1  {vdd pbias pbias}
-    pmos    xpr  pfet  1    3.5  1  {vdd pbias gate_bias}
-    pmos    xpk  pfet  1    1    1  {vdd pbias clamp_feed}
+    pmos    xpr  pfet  1    1.75 1  {vdd pbias gate_bias}
+    pmos    xpk  pfet  2    1    1  {vdd pbias clamp_feed}
     pmos    xph  pfet  0.5  4    1  {vdd mirror hysteresis_bias}
     pmos    xcg  mim   10   20   1  {gate_bias vth}
 }

@@ -16,7 +16,7 @@ from scarf_measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/scarf.toml"
 CHANNEL = "cells/scarf_channel.spice"
-NETLIST = "the extracted core with the schematic shaper, discriminator and bias tree"
+NETLIST = "the extracted core, discriminator and bias tree with the schematic shaper"
 CORE = "scarf_core"
 JOBS = 4
 

@@ -21,7 +21,7 @@ CONFIG = "signoff/scarf.toml"
 SIZE = (6, 4)
 DPI = 100
 MAX_BYTES = 60_000
-SOURCE = "extracted core with the schematic shaper, discriminator and bias tree"
+SOURCE = "extracted core, discriminator and bias tree with the schematic shaper"
 CORNER_COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": DPI})
