@@ -7,25 +7,27 @@ whose height is proportional to that charge, and raises ``trig`` when the pulse 
 threshold that you set on ``vth``. It is meant to be placed N times on one chip, with every
 copy biased from one reference current.
 
-* Charge gain 7.9 mV/fC with a peaking time of 81 ns at 20 pF of detector capacitance
-* ENC 887 e rms at tt and 943 e rms at ss, 85 C with 20 pF
-* Linear within 0.14 % of 800 mV from 1 to 100 fC
+* Charge gain 8.0 mV/fC with a peaking time of 79 ns at 20 pF of detector capacitance
+* ENC ENC_TT e rms at tt and 927 e rms at ss, 85 C with 20 pF
+* Linear within 0.16 % of 800 mV from 1 to 100 fC
 * Pole-zero cancellation by eight matched copies of the MOS feedback resistor, with an
-  undershoot under 0.03 % of the peak
-* Self-trigger with 3 to 5 mV of hysteresis, trigger delay under 86 ns for 2 fC
-* 5.1 mW from 1.8 V, core area 0.16 mm\ :sup:`2`
+  undershoot under 0.02 % of the peak for leakage from 10 nA out of ``in`` to 100 nA into it
+* Self-trigger with 4 to 6 mV of hysteresis, trigger delay under 87 ns for 2 fC
+* 5.1 mW from 1.8 V, drawn core, discriminator and bias tree 0.20 mm\ :sup:`2`
 * A real-number SystemVerilog model, fitted to the transistors at each corner, for chip
   simulation
 
-The figures in this list come from run G on the extracted core, except the ENC at tt, which
-comes from ``make characterise`` on the extracted core, and the area, from run C.
+The figures in this list come from run H, except the ENC at tt, which comes from ``make
+characterise``.
 
-Figures on this page come from named runs. Run G is ``signoff run signoff/scarf.toml`` on
-this version, and run C is ``signoff run signoff/scarf_core.toml`` on the same version. Both
-simulate the extracted core (the project's capacitance-only extraction of the drawn
-``scarf_core``) with the schematic shaper, discriminator and bias tree. ``make
-characterise`` and ``make records`` are the sweeps and long records that CI does not run,
-and their results are in ``doc/characterisation.rst`` and ``doc/records.rst``.
+Figures on this page come from named runs. Run H is ``signoff run`` on
+``signoff/scarf.toml``, ``scarf_core.toml``, ``scarf_disc.toml`` and ``scarf_bias.toml`` on
+this version. Its channel benches simulate the drawn core, discriminator and bias tree from
+their capacitance-only extractions with the schematic shaper, and each block's own
+configuration simulates that block's extraction alone. ``make characterise``, ``make
+crossings``, ``make mismatch`` and ``make records`` are the sweeps and long records that CI
+does not run, on the same netlists, and their results are in ``doc/characterisation.rst``,
+``doc/crossings.rst``, ``doc/mismatch.rst`` and ``doc/records.rst``.
 
 Block diagram
 -------------
@@ -33,12 +35,15 @@ Block diagram
 .. image:: block_diagram.png
 
 The charge-sensitive amplifier (CSA) integrates the detector current on Cf, a 1 pF MIM
-capacitor. Mf, a long nfet in weak inversion, discharges Cf with a time constant of a few
-microseconds. Eight copies of Mf and Cpz (eight times Cf, in series with Rx) feed the
-shaper's summing node, so the CSA's slow exponential becomes a short current pulse of eight
-times the detector charge (pole-zero cancellation). Mf and its copies share one gate, which
-a replica sets from ``vref``, a single finger of the input device at its own current
-density, so the cancellation holds over process, supply and temperature.
+capacitor. Mf, a long nfet near weak inversion in series with about 0.5 Mohm of poly
+resistor, discharges Cf with a time constant of about a microsecond. Eight copies of Mf
+behind a ninth of that resistance, and Cpz (eight times Cf), feed the shaper's summing node
+directly, so the CSA's slow exponential becomes a short current pulse of eight times the
+detector charge (pole-zero cancellation). Mf and its copies share one gate, which a replica
+sets from ``vref``, a single finger of the input device at its own current density, so the
+cancellation holds over process, supply and temperature. The replica gives each copy about
+34 nA, so Mf carries leakage out of ``in`` as well as into it. A further 44 kohm in series
+with Mf alone cancels the tail that the CSA's own rise time would leave.
 
 The shaper is a feedback amplifier with a T-network of two resistors Rs and two capacitors
 Cs, which gives a second-order pulse with a zero. Its baseline is set by a resistor from the
@@ -114,11 +119,12 @@ Pulse shape
 
 .. image:: pulse_shapes.png
 
-The pulse peaks 81 ns after the charge arrives at tt (run G) and is back at its baseline
-about 400 ns after it (pulse shapes of ``make characterise``, extracted core). Its height is proportional to the charge from 1 to 100 fC. The peaking time
-and gain move with the corners as the figure below shows (run G). The peaking time follows
-the RC corner of the shaper and the pole-zero network, from 64.7 ns at ff_cold to 98.4 ns at
-ss_hot, while the gain stays between -3.2 and +4.2 % of its typical value.
+The pulse peaks 79 ns after the charge arrives at tt (run H) and is back at its baseline
+BACK_TEXT (pulse shapes of ``make characterise``). Its height is proportional to the charge
+from 1 to 100 fC. The peaking time and gain move with the corners as the figure below shows
+(run H). The peaking time follows the RC corner of the shaper and the CSA's pole, from
+65.4 ns at ff_cold to 93.5 ns at ss_hot, while the gain stays between -2.9 and +3.8 % of its
+typical value.
 
 .. image:: corners.png
 
@@ -142,124 +148,175 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - Source
    * - ENC, 20 pF, estimate from ``.noise`` (e rms)
      -
-     - 887
-     - 943 (ss_hot)
+     - ENC_TT
+     - 927 (ss_hot)
      - at most 1000 at ss_hot
-     - extracted core; ss_hot in run G, tt in ``make characterise``
+     - channel; ss_hot in run H, tt in ``make characterise``
    * - Peaking time at 10 fC (ns)
-     - 64.7
-     - 81.1
-     - 98.4
+     - 65.4
+     - 79.5
+     - 93.5
      - 60 to 100
-     - extracted core, run G
+     - channel, run H
    * - Charge gain (mV/fC)
-     - 7.64
-     - 7.89
-     - 8.22
+     - 7.76
+     - 7.99
+     - 8.30
      - 6.8 to 9.2
-     - extracted core, run G
+     - channel, run H
    * - Peak nonlinearity, 1 to 100 fC (% of 800 mV)
-     - 0.02
-     - 0.08
-     - 0.14
+     - 0.07
+     - 0.11
+     - 0.16
      - at most 1
-     - extracted core, run G
+     - channel, run H
    * - Undershoot after 100 fC (% of peak)
-     - 0
-     - 0
-     - 0.022
+     - 0.001
+     - 0.002
+     - 0.003
      - at most 1
-     - extracted core, run G
+     - channel, run H
    * - Baseline and discriminator offset, sigma of 30 samples (fC)
      -
-     - 0.32
+     - 0.47
      -
      - at most 1 at tt
-     - extracted core with mismatch, run G
+     - channel with mismatch, run H
    * - Power at 1.8 V (mW)
      -
-     - 5.07
+     - 5.08
      -
      - at most 6 at tt
-     - extracted core, run G
+     - channel, run H
    * - CSA loop phase margin, 0 and 20 pF (degrees)
-     - 95.1
-     - 95.8
-     - 96.8
+     - 92.1
+     - 92.4
+     - 93.9
      - at least 50
-     - extracted core, runs G and C
+     - channel and extracted core alone, run H
    * - Shaper loop phase margin (degrees)
-     - 71.6
-     - 75.4
-     - 76.3
+     - 70.4
+     - 72.1
+     - 74.3
      - at least 50
-     - extracted core, run G
-   * - Shaper loop gain at 2 MHz, Cpz and Rx on its input
-     - 11.4
-     - 16.8
-     - 26.1
+     - channel, run H
+   * - Shaper loop gain at 2 MHz, Cpz and copies on its input
+     - 11.3
+     - 15.8
+     - 23.2
      - at least 10 (project row)
-     - extracted core, run G
+     - channel, run H
    * - Start-up at -40 C and 1.62 V, 1 nA into and out of ``in`` (us)
-     - 117
-     - 126 and 129
-     - 139
+     - 74.9
+     - 121 and 83
+     - 135
      - at most 200
-     - extracted core, run G
+     - channel, run H
    * - Bad hits in ``chain``, 2 to 100 fC and ``inj``
      - 0
      - 0
      - 0
      - 0
-     - extracted core, run G
+     - channel, run H
    * - Trigger delay of a 2 fC hit (ns)
-     - 52.4
-     - 67.6
-     - 85.1
+     - 65.4
+     - 71.7
+     - 86.6
      - at most 100 (project row)
-     - extracted core, run G
+     - channel, run H
    * - Time walk, 2 to 100 fC (ns)
-     - 40.8
-     - 53.1
-     - 67.2
+     - 55.8
+     - 59.8
+     - 72.1
      - at most 35 (stretch, missed)
-     - extracted core, run G
+     - channel, run H
    * - Supply step of 10 mV, excursion of ``out`` (mV)
-     - 0.75
-     - 1.13
-     - 1.98
+     - 0.55
+     - 1.06
+     - 1.97
      - at most 4 (project row)
-     - extracted core, run G
+     - channel, run H
    * - Supply step of 10 mV, triggers
      - 0
      - 0
      - 0
      - 0 (project row)
-     - extracted core, run G
-   * - Discriminator hysteresis (mV)
-     - 3.14
-     - 4.10
-     - 4.69
-     - none
-     - extracted core, ``model`` bench in run G
-   * - Model against transistors, 10 fC peak (%)
-     - 0.11
-     - 0.30
+     - channel, run H
+   * - 10 fC gain change, 10 nA out of ``in`` against 1 nA in (%)
+     - -1.27
+     - -1.27
+     - -0.78
+     - within 5 (project row)
+     - channel, run H
+   * - Spread of ``out`` over 50 us, 10 nA out of ``in`` (mV)
+     - 0
+     - 0
+     - 0
+     - at most 2 (project row)
+     - channel, run H
+   * - 10 fC gain change, 100 nA into ``in`` (%)
+     - +0.81
+     - +1.22
+     - +2.18
+     - within 5 (project row)
+     - channel, run H
+   * - Undershoot after 100 fC, 100 nA into ``in`` (% of peak)
+     - 0.013
+     - 0.015
+     - 0.018
+     - at most 1 (project row)
+     - channel, run H
+   * - Triggers after a -100 fC hit
+     - 0
+     - 0
+     - 0
+     - 0 (project row)
+     - channel, run H
+   * - Recovery of ``out`` within 8 mV after a -100 fC hit (us)
+     - 0.43
      - 0.53
+     - 0.63
+     - at most 10 (project row)
+     - channel, run H
+   * - Discriminator trip point against ``vth``, slow ramp (mV)
+     - +0.35
+     - +0.37
+     - +0.53
+     - within 3 (project row)
+     - extracted discriminator alone, run H
+   * - Discriminator hysteresis (mV)
+     - 4.6
+     - 5.4
+     - 5.8
+     - none
+     - channel, ``model`` bench in run H
+   * - Bias branch current against its ratio to ``iref`` (%)
+     - +0.07
+     - +0.49
+     - +1.01
+     - within 5 (project row)
+     - extracted bias tree alone, run H
+   * - Model against transistors, 10 fC peak (%)
+     - 0.20
+     - 0.37
+     - 0.49
      - at most 3
-     - model and extracted core, run G
+     - model and channel, run H
    * - Baseline shift at 250 kHz, 1 to 100 fC (mV)
      -
-     - 0.37
-     - 0.28 (ss_hot)
+     - REC_SHIFT_TT
+     - REC_SHIFT_SS (ss_hot)
      - none
      - model, ``make records``
    * - Hits piled up at 250 kHz (%)
      -
-     - 9.0
-     - 9.6 (ss_hot)
+     - REC_PILE_TT
+     - REC_PILE_SS (ss_hot)
      - none
      - model, ``make records``
+
+"Channel" means the drawn core, discriminator and bias tree from their extractions with
+the schematic shaper.
 
 Detector capacitance
 --------------------
@@ -339,16 +396,25 @@ figures, from the ``noise`` and ``pulse`` benches with the detector capacitance 
 Leakage, double pulses and supply
 ---------------------------------
 
-The feedback resistor Mf carries the detector's leakage, so the leakage sets the level of
-``csa_out`` and, through the pole-zero copies, the baseline of ``out`` (about 1.2 mV per nA
-into ``in`` at tt). The 10 fC gain stays within 5 % of its value at 1 nA for leakage into
-``in`` up to 100 nA at tt (+3.9 %) and at ss_hot (+3.1 %), and leaves the band at 300 nA.
-Leakage out of ``in`` is limited to 1 nA at tt and 3 nA at ss_hot. Beyond that, Mf holds
-``csa_out`` above ``vref``, the start-up assist takes this for a charged Cf, and the channel
-pulses by itself, with ``out`` swinging by 0.2 V or more. These figures come from the
-``leakage_startup`` bench, which powers the channel up with the leakage rising alongside the
-supply and hits it 200 us later (``make characterise``, extracted core, grid 1, 3, 10, 30,
-100, 300 and 1000 nA each way).
+The feedback resistor Mf carries the detector's leakage of either sign, so the leakage sets
+the level of ``csa_out`` and, through the pole-zero copies, the baseline of ``out``. The
+baseline rises by about BASE_SLOPE mV for each nA into ``in`` (``make characterise``), so you
+must set ``vth`` from the baseline that you measure with the detector connected, not from a
+figure of this page. The channel has no baseline holder.
+
+LEAK_RANGE_TEXT
+
+The leakage rows of the sign-off hold at every corner (run H). With 10 nA out of ``in`` the
+10 fC gain moves by -0.8 to -1.3 % against its value with 1 nA into it, and ``out`` stays
+flat over the 50 us before the hit. With 100 nA into ``in`` the gain moves by +0.8 to
++2.2 % and the undershoot after 100 fC is at most 0.018 % of the peak.
+
+A hit of the wrong sign (charge drawn out of ``in``) takes ``out`` down to about ``vss``
+for a few hundred nanoseconds. Mf and its copies saturate together at the replica current
+while Cf discharges, so the pole-zero network still cancels, and ``out`` is back within
+8 mV of its baseline 0.43 to 0.63 us after a -100 fC hit, with no trigger, at every corner
+(project rows ``negative_hit_triggers`` and ``negative_hit_recovery``, run H). The charge
+of such a hit is not measured.
 
 Two hits of 10 fC at tt give two triggers when they are 300 ns apart, and the second then
 reads 0.96 % high. At 200 ns they give one trigger and the second reads 7.0 % high. The
@@ -366,11 +432,10 @@ Noise
 .. image:: enc_devices.png
 
 The ENC at 20 pF is an estimate from ``.noise`` of the whole channel, integrated from 100 Hz
-to 1 GHz at ``out`` and divided by the gain of a 10 fC hit. At ss_hot it is 943 e rms
-(run G). The input device M1 gives 747 e of it (604 e thermal, 440 e 1/f), Rx 354 e, the
-shaper's input device 222 e, the CSA's PMOS source 182 e, and each of its four degeneration
-resistors and the shaper's Rs 95 e. The ENC rises by about 20 e per pF of detector
-capacitance, from 494 e at 0 pF to 1083 e at 30 pF at tt (``make characterise``).
+to 1 GHz at ``out`` and divided by the gain of a 10 fC hit. At ss_hot it is 927 e rms
+(run H). The input device M1 gives 766 e of it (621 e thermal, 449 e 1/f), the shaper's
+input device 272 e, the CSA's PMOS source 187 e, Mf with its series resistors 138 e, and
+each of the source's four degeneration resistors 98 e. CDET_NOISE_TEXT
 
 Rate
 ----
@@ -398,10 +463,33 @@ Layout
 
 .. image:: scarf_core.png
 
-The drawn core holds the CSA, its feedback and the pole-zero network on 159,610 um\
-:sup:`2` (run C). The MIM capacitor array (Cf, Cpz and their dummy ring) and the pair of
-nfet load capacitors on ``csa_out`` take most of it. The shaper, discriminator and bias tree
-are not drawn yet, so the channel's area is not known.
+.. image:: scarf_disc.png
+
+.. image:: scarf_bias.png
+
+Three of the four blocks are drawn, each by one Magic script from the kit's device
+generators. The shaper is not drawn yet, so the channel's area is not known.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - Area (um\ :sup:`2`)
+     - Contents
+   * - ``scarf_core``
+     - 167,350
+     - the CSA, its feedback with the series resistors and the pole-zero network; the MIM
+       array of Cf and Cpz and the two nfet load capacitors take most of it
+   * - ``scarf_disc``
+     - 7,209
+     - the comparator, with its input pair and mirror interdigitated between dummies
+   * - ``scarf_bias``
+     - 28,484
+     - the reference leg and one channel's eight R-C filtered branches, as two cells
+
+The areas are signoff's figures of run H. Each block passes DRC in the kit's KLayout deck
+and Magic's rules and matches its schematic in LVS.
 
 Real-number model
 -----------------
@@ -437,11 +525,11 @@ updates once per sample clock, by the bilinear transform of its transfer functio
 The ``model`` bench of ``signoff/scarf.toml`` fits the parameters at each corner from block
 runs on the same netlists as the transistor benches: the core with the real shaper on its
 summing node (a current probe between them gives Isum), the shaper with the real Cpz and
-Rx on its input (a test current at the summing node), a slow ramp through the
+copies on its input (a test current at the summing node), a slow ramp through the
 discriminator's threshold, and ``.noise`` of the whole channel. It writes them to
 ``model_parameters.txt`` in its run folder, runs the model on a 10 fC hit, runs the whole
 transistor channel on the same hit, and prints the difference of the two peaks as
-``peak_error_pct``. The fitted parameters of run G are:
+``peak_error_pct``. The fitted parameters of run H are:
 
 .. list-table::
    :header-rows: 1
@@ -453,80 +541,75 @@ transistor channel on the same hit, and prints the difference of the two peaks a
      - ss_cold
      - ff_cold
    * - N (``GAIN``)
-     - 7.968
-     - 8.003
-     - 8.002
-     - 7.955
-   * - tau1 (ns)
-     - 22.2
-     - 29.0
-     - 27.4
-     - 16.5
-   * - tauL (ns)
-     - 69.3
-     - 72.4
-     - 53.9
-     - 64.7
-   * - tauP (ns)
-     - -12.7
-     - -11.7
-     - -5.2
-     - -13.2
+     - 8.277
+     - 8.286
+     - 8.227
+     - 8.306
+   * - a1 (ns)
+     - 63.2
+     - 67.4
+     - 53.1
+     - 57.8
+   * - a2 (ns\ :sup:`2`)
+     - 302
+     - 396
+     - 222
+     - 219
    * - eps (%)
-     - 3.57
-     - 2.22
-     - 1.46
-     - 6.03
+     - 3.48
+     - 2.26
+     - 1.29
+     - 5.99
    * - tauf (us)
-     - 2.93
-     - 3.40
-     - 3.49
-     - 2.35
+     - 1.29
+     - 1.68
+     - 1.13
+     - 0.93
    * - RT (kohm)
-     - 145.8
-     - 165.6
-     - 155.5
-     - 125.3
+     - 180.9
+     - 205.6
+     - 193.3
+     - 155.3
    * - taus (ns)
-     - 28.9
-     - 36.7
-     - 33.9
-     - 22.2
+     - 53.1
+     - 68.0
+     - 63.8
+     - 40.2
    * - tauz (ns)
-     - 20.6
-     - 25.2
-     - 22.1
-     - 16.9
+     - 31.5
+     - 40.0
+     - 37.2
+     - 24.2
    * - tauc (ns)
-     - 3.09
-     - 3.40
-     - 2.46
-     - 2.92
+     - 1.65
+     - 1.90
+     - 1.44
+     - 1.48
    * - Baseline (V)
-     - 0.4303
-     - 0.4185
-     - 0.4874
-     - 0.4538
+     - 0.4272
+     - 0.4163
+     - 0.4868
+     - 0.4496
    * - Noise density (pA/sqrt(Hz))
-     - 0.637
-     - 0.619
-     - 0.524
-     - 0.654
+     - 0.549
+     - 0.544
+     - 0.467
+     - 0.553
    * - Discriminator offset (mV)
-     - 0.44
-     - 0.49
-     - 0.54
-     - 0.43
-   * - Hysteresis (mV)
-     - 4.10
-     - 3.47
-     - 3.14
-     - 4.69
-   * - Peak error at 10 fC (%)
-     - 0.30
-     - 0.42
+     - 0.59
+     - 0.68
+     - 0.78
      - 0.53
-     - 0.11
+   * - Hysteresis (mV)
+     - 5.36
+     - 4.87
+     - 4.63
+     - 5.84
+   * - Peak error at 10 fC (%)
+     - 0.37
+     - 0.25
+     - 0.20
+     - 0.49
 
 The fit gives the quadratic's coefficients a1 (in seconds) and a2 (in seconds squared)
 directly, without splitting them into time constants. The pole-zero branch has no
@@ -538,37 +621,35 @@ microseconds.
 
 The noise is an estimate from ``.noise``: its density is chosen so that the model's output
 noise from 100 Hz to 1 GHz equals the transistors' total at the same corner. In a 1 ms run
-without hits the model gives 1118 uV rms at tt against 1117 uV from ``.noise``
+without hits the model gives REC_NOISE_MODEL uV rms at tt against REC_NOISE_TR uV from ``.noise``
 (``make records``). The density is white, so the 1/f share of the transistors' noise is not
 reproduced in the spectrum, only in the total.
 
 To run the model, compile it with the parameters of a corner, for example
-``iverilog -g2012 -Pscarf_channel_tb.GAIN=7.968 ... model/scarf_channel.sv
+``iverilog -g2012 -Pscarf_channel_tb.GAIN=8.277 ... model/scarf_channel.sv
 model/scarf_channel_tb.sv``, and run ``vvp`` with ``+hits=FILE``, a list of
 ``time_ns charge_fc`` lines. The testbench writes ``out`` and ``trig`` (``+wave=FILE``) and
 each hit's level and peak with the edges of ``trig`` (``+events=FILE``).
 
-The model is linear. Against the transistors' peaks in 1 fC steps from 1 to 100 fC at tt
-(``make characterise``), the model's peaks (gain 7.884 mV/fC, ``make records``) lie 0.29 to
-0.33 % high, so the transistors' own nonlinearity of 0.024 % adds little. The model has no
+The model is linear. MODEL_LINEARITY_TEXT The model has no
 swing limit, no large-signal behaviour of Mf, no supply or temperature dependence within
 one set of parameters, no start-up and no discriminator delay. Its trigger times are
 therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs
-a 10 ms record in 350 to 560 s, 39 to 50 times faster than the extracted channel
+a 10 ms record in REC_TIME, REC_SPEED times faster than the transistor channel
 (``make records``, wall-clock time on a shared machine, so the ratio moves from run to
 run).
 
 What SCARF does not do
 ----------------------
 
-* It reads positive charge only, flowing into ``in``. The range of 1 to 100 fC is
-  characterised for that sign alone, negative charge was not simulated, and the
-  discriminator fires only on pulses above the baseline.
+* It measures positive charge only, flowing into ``in``. The range of 1 to 100 fC is
+  characterised for that sign alone. A hit of the other sign is only shown to leave no
+  trigger and to recover within a microsecond, and the discriminator fires only on pulses
+  above the baseline.
 * It has no logic of its own: no counter, no register and no digital interface. There is
   therefore no synthesis flow and no logic fault in the project.
-* The time walk from 2 to 100 fC is 41 to 67 ns, which misses the stretch goal of 35 ns, and
+* The time walk from 2 to 100 fC is 56 to 72 ns, which misses the stretch goal of 35 ns, and
   the ENC misses the stretch goal of 700 e. Both are printed by every run and gate nothing.
-* The baseline is not trimmed, and the threshold must be set from each channel's own
-  baseline.
-* Leakage of more than 1 nA drawn out of ``in`` (3 nA at ss_hot) makes the start-up assist
-  pulse, so a detector whose leakage flows that way needs a later version of the core.
+* The baseline is not trimmed and not held against leakage, so the threshold must be set
+  from each channel's own baseline with its detector connected.
+* The shaper is not drawn, so the channel's area and the wiring between blocks are estimates.

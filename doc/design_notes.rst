@@ -673,8 +673,12 @@ With 34 nA a copy Mf carries 10 nA out of ``in`` with ``csa_out`` a fraction of 
 Mf. The start-up assist is gone. It was needed only while Mf and the replica ran at 5 nA and
 200 nA, and with the replica at 1.37 uA the ``startup`` bench settles within 129 us at
 -40 C and 1.62 V without it, with either sign of leakage (ss devices, schematic). The
-settling is set by the 1 Mohm gate filters of the CSA, not by the feedback, so the
-power-up runs keep their length.
+settling is set by the 1 Mohm gate filters of the CSA, not by the feedback. In one power-up
+run at -40 C and 1.62 V with ss devices and 1 nA out of ``in`` (schematic), the common gate
+of Mf is within 1 mV of its final level after 17 us, while the gates of the PMOS source,
+the input cascode and the output sink take 128 to 149 us. The ``startup`` bench therefore
+keeps its 250 us, against the 80 us that a power-up run could take if the feedback alone
+set it.
 
 The shaper had to carry the shaping that Rx's pole gave before. Rs went from 62 to 78 um and
 Cs from 12.9 to 16.15 um units, and the baseline resistor from 190 to 240 um to keep the

@@ -299,7 +299,7 @@ the design notes are named.
      - The replica runs at 1.37 uA, 34 nA a copy at tt. The assist is removed, because
        with that replica the channel settles within 135 us at -40 C and 1.62 V without
        it. With 10 nA out of ``in`` the 10 fC gain moves by -0.8 to -1.3 %, and a -100 fC
-       hit fires nothing and ``out`` is back within 8 mV in 0.43 to 0.64 us.
+       hit fires nothing and ``out`` is back within 8 mV in 0.43 to 0.63 us.
      - project rows ``leakage_out_gain``, ``leakage_out_spread``,
        ``negative_hit_triggers`` and ``negative_hit_recovery`` at every corner, ``startup``
        with 1 nA each way, and the planted fault ``copies_series_resistor_missing``

@@ -225,7 +225,7 @@ def block_diagram(output):
     # Signal path
     box(axes, 0.2, 4.0, 1.4, 1.0, "detector\nCdet, leakage", "#eeeeee")
     box(axes, 2.4, 4.0, 1.4, 1.0, "CSA")
-    box(axes, 4.7, 3.6, 2.0, 1.8, "pole-zero\nMpz (8) || Cpz-Rx\nMf gate replica")
+    box(axes, 4.7, 3.6, 2.0, 1.8, "pole-zero\nMpz (8) || Cpz\nMf gate replica")
     box(axes, 7.5, 4.0, 1.5, 1.0, "shaper\nT-network")
     box(axes, 9.9, 2.2, 1.6, 1.0, "discriminator")
     arrow(axes, (1.65, 4.5), (2.35, 4.5), "in", place=(-0.2, 0.05))

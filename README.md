@@ -6,105 +6,123 @@ capacitor. A MOS feedback resistor (Mf) discharges it, and eight matched copies 
 an 8 pF capacitor turn the CSA's exponential tail back into a clean charge impulse for the
 shaper (pole-zero cancellation). Mf and its copies share one gate, set by a replica that
 stands on a reference finger of the input device, so the cancellation holds over process,
-supply and temperature. A second-order shaper with T-network feedback gives the analog output
-(7.9 mV/fC and 81 ns peaking at tt, run G below, extracted core), and a continuous-time discriminator on that output gives the
-self-trigger. The aim is 1000 e rms ENC with 20 pF of detector capacitance.
+supply and temperature. The replica gives each copy 34 nA at tt, so Mf carries leakage of
+either sign, up to 10 nA out of `in` and 100 nA into it. A second-order shaper with T-network
+feedback gives the analog output (8.0 mV/fC and 79 ns peaking at tt, run H below), and a
+continuous-time discriminator on that output gives the self-trigger. The aim is 1000 e rms
+ENC with 20 pF of detector capacitance.
 
 ```
             inj ─┤Ctest
-  detector ─ in ─┬─[ CSA ]── csa_out ─┬─ Mpz (8) ─────────┬─[ shaper ]─┬─ out (2 pF)
-  20 pF, 1 nA    └─ Mf ∥ Cf ──────────┘└─ Cpz ── Rx ──────┘   T-network └─[ disc ]─ trig
-                     ▲ common gate  ◄── replica ◄── vref (one finger of M1)          ▲ vth
+  detector ─ in ─┬─[ CSA ]── csa_out ─┬─ Rc ─ Mpz (8) ─┬─[ shaper ]─┬─ out (2 pF)
+  20 pF, 1 nA    └─ Mf ─ Rm ─ R0 ─────┤└─ Cpz ─────────┘   T-network └─[ disc ]─ trig
+                 └─ Cf ───────────────┘                                           ▲ vth
+                     ▲ common gate  ◄── replica ◄── vref (one finger of M1)
   iref ─[ bias tree, R-C filtered per branch ]── every block
 ```
 
 Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po. The whole channel is simulated on transistors. The core (`scarf_core`: the CSA
-with its feedback and pole-zero network) is drawn, and every bench simulates its extraction.
+with its feedback and pole-zero network), the discriminator (`scarf_disc`) and the bias tree
+(`scarf_bias`) are drawn, and every bench simulates their extraction. The shaper is still
+simulated from its schematic.
 
 The CSA is a folded cascode whose input device (900 fingers of 5 x 0.5 um, 1.8 mA) has an
 NMOS cascode on its drain with a `vss`-referenced gate. Its load is a pair of nfet
 inversion capacitors in series whose middle node is held to `vss`, so the CSA pole follows
-the gate oxide and a step on `vdd` does not reach `csa_out`. The shaper's input device is
-cascoded the same way, its baseline pull-up hangs from a `vss`-referenced level, and its
-output stage is an nmos common source with a current-source load. The channel draws
-5.07 mW at tt (run G below, on the extracted core).
+the gate oxide and a step on `vdd` does not reach `csa_out`. Cpz and the copies reach the
+shaper's summing node directly. About 490 kohm in series with Mf and a ninth of that in
+series with the eight copies hold their conductance down at large leakage, and 44 kohm more
+in series with Mf alone cancels the tail that the CSA's own rise time leaves (see
+`doc/design_notes.rst`). The shaper's input device is cascoded like the CSA's, its baseline
+pull-up hangs from a `vss`-referenced level, and its output stage is an nmos common source
+with a current-source load. The channel draws 5.08 mW at tt (run H).
 
 A real-number SystemVerilog model of the channel (`model/scarf_channel.sv`, run in Icarus
 Verilog) carries the CSA and pole-zero quadratic, the residual tail, the T-network shaper
 with its zero and remaining closed-loop pole, the noise and the discriminator. Its
 parameters are fitted at each corner from block runs on the same netlists, and its 10 fC
-peak agrees with the extracted transistor channel within 0.53 % over the corners (run G).
-It runs the long records at 250 kHz. The
-datasheet, written as a user guide, is `doc/datasheet.rst`.
+peak agrees with the transistor channel within 0.49 % over the corners (run H).
+It runs the long records at 250 kHz. The datasheet, written as a user guide, is
+`doc/datasheet.rst`.
 
 ## Results
 
 The figures below come from one run of `signoff run signoff/scarf.toml` on this version
-(run G), read from `build/signoff/scarf/spec/values.csv`. It ended SIGNOFF PASS. Every bench in it simulates the
-extracted core (the project's capacitance-only extraction of the drawn `scarf_core`) with
-the schematic shaper, discriminator and bias tree. `signoff` labels each value "on the
-schematic" in its table all the same, and its notes list the shaper, discriminator and bias
-tree as simulated from their SPICE netlists. The core's own rows come from
-`signoff run signoff/scarf_core.toml` on the same version (run C). Corners are tt (1.8 V,
-27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with
-resistors and capacitors high at ss and low at ff.
+(run H), read from `build/signoff/scarf/spec/values.csv`. It ended SIGNOFF PASS. Every bench
+in it simulates the drawn core, discriminator and bias tree from their extractions (the
+project's merged capacitance-only extraction of `scarf_core`, and signoff's
+capacitance-only extraction of `scarf_disc` and `scarf_bias`) with the schematic shaper.
+`signoff` labels each value "on the schematic" in its table all the same, and its notes list
+the shaper as simulated from its SPICE netlist. The blocks' own rows come from
+`signoff run signoff/scarf_core.toml`, `signoff/scarf_disc.toml` and `signoff/scarf_bias.toml`
+on the same version, all part of run H, each on its own extracted block. Corners are tt
+(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C),
+with resistors and capacitors high at ss and low at ff.
 
 | Row | Limit | At tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 943 e at ss_hot | extracted core, run G | met |
-| Peaking time at 10 fC | 60 to 100 ns | 81.1 ns | 64.7 ns at ff_cold, 98.4 ns at ss_hot | extracted core, run G | met |
-| Charge gain | 6.8 to 9.2 mV/fC | 7.89 mV/fC | 7.64 at ss_hot, 8.22 at ss_cold | extracted core, run G | met |
-| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.08 % | 0.14 % at ff_cold | extracted core, run G | met |
-| Undershoot after 100 fC | at most 1 % of peak | 0 % | 0.022 % at ss_cold | extracted core, run G | met |
-| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.32 fC | tt only | extracted core with mismatch, run G | met |
-| Power at 1.8 V | at most 6 mW at tt | 5.07 mW | tt only | extracted core, run G | met |
-| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 95.8 and 95.9 degrees | 95.1 degrees at ss_cold, 0 pF | extracted core, run G | met |
-| Shaper loop phase margin | at least 50 degrees | 75.4 degrees | 71.6 degrees at ss_cold | extracted core, run G | met |
-| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 129 us (tt devices) | 139 us with ss devices | extracted core, run G | met |
-| Bad hits in `chain`, tt | 0 | 0 | tt only | extracted core, run G | met |
-| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | extracted core, run G | met |
-| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 67.6 ns | 85.1 ns at ss_hot | extracted core, run G | met |
-| Supply step of 10 mV, excursion of `out` (project row) | at most 4 mV | 1.13 mV | 1.98 mV at ff_cold | extracted core, run G | met |
-| Supply step of 10 mV, triggers (project row) | 0 | 0 | 0 at every corner | extracted core, run G | met |
-| Shaper loop gain at 2 MHz (project row) | at least 10 | 16.8 | 11.4 at ss_hot | extracted core, run G | met |
-| Core loop phase margin, 0 and 20 pF | at least 50 degrees | | 95.1 to 96.8 degrees over the corners | extracted core, run C | met |
-| Model against transistors, 10 fC peak | at most 3 % | 0.30 % | 0.53 % at ss_cold | model and extracted core, run G | met |
-| ENC stretch | at most 700 e rms | | 943 e at ss_hot | extracted core, run G | missed (stretch) |
-| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 53.1 ns | 67.2 ns at ss_hot | extracted core, run G | missed (stretch) |
+| ENC, 20 pF, estimate from `.noise` | at most 1000 e rms at ss_hot | | 927 e at ss_hot | channel, run H | met |
+| Peaking time at 10 fC | 60 to 100 ns | 79.5 ns | 65.4 ns at ff_cold, 93.5 ns at ss_hot | channel, run H | met |
+| Charge gain | 6.8 to 9.2 mV/fC | 7.99 mV/fC | 7.76 at ss_hot, 8.30 at ss_cold | channel, run H | met |
+| Peak nonlinearity, 1 to 100 fC | at most 1 % of 800 mV | 0.11 % | 0.16 % at ff_cold | channel, run H | met |
+| Undershoot after 100 fC | at most 1 % of peak | 0.002 % | 0.003 % at ff_cold | channel, run H | met |
+| Baseline and discriminator offset, sigma of 30 samples | at most 1 fC at tt | 0.47 fC | tt only | channel with mismatch, run H | met |
+| Power at 1.8 V | at most 6 mW at tt | 5.08 mW | tt only | channel, run H | met |
+| CSA loop phase margin, 0 and 20 pF | at least 50 degrees | 92.4 and 92.6 degrees | 92.1 degrees at ss_hot, 20 pF | channel, run H | met |
+| Shaper loop phase margin | at least 50 degrees | 72.1 degrees | 70.4 degrees at ff_cold | channel, run H | met |
+| Start-up to a settled baseline, -40 C, 1.62 V | at most 200 us | 121 us (tt devices) | 135 us with ss devices | channel, run H | met |
+| Bad hits in `chain`, tt | 0 | 0 | tt only | channel, run H | met |
+| Bad hits in `chain`, every corner | 0 | 0 | 0 at every corner | channel, run H | met |
+| Model against transistors, 10 fC peak | at most 3 % | 0.37 % | 0.49 % at ff_cold | model and channel, run H | met |
+| Trigger delay of a 2 fC hit (project row) | at most 100 ns | 71.7 ns | 86.6 ns at ss_hot | channel, run H | met |
+| Supply step of 10 mV, excursion of `out` (project row) | at most 4 mV | 1.06 mV | 1.97 mV at ff_cold | channel, run H | met |
+| Supply step of 10 mV, triggers (project row) | 0 | 0 | 0 at every corner | channel, run H | met |
+| Shaper loop gain at 2 MHz (project row) | at least 10 | 15.8 | 11.3 at ss_hot | channel, run H | met |
+| Gain change with 10 nA out of `in` (project row) | within 5 % | -1.27 % | -1.27 % at tt | channel, run H | met |
+| Spread of `out` over 50 us with 10 nA out of `in` (project row) | at most 2 mV | 0 mV | 0 mV at every corner | channel, run H | met |
+| Gain change with 100 nA into `in` (project row) | within 5 % | +1.22 % | +2.18 % at ff_cold | channel, run H | met |
+| Undershoot after 100 fC with 100 nA into `in` (project row) | at most 1 % of peak | 0.015 % | 0.018 % at ss_hot | channel, run H | met |
+| Triggers after a -100 fC hit (project row) | 0 | 0 | 0 at every corner | channel, run H | met |
+| Recovery of `out` within 8 mV after a -100 fC hit (project row) | at most 10 us | 0.53 us | 0.63 us at ss_hot | channel, run H | met |
+| Core loop phase margin, 0 and 20 pF | at least 50 degrees | | 92.1 to 93.9 degrees over the corners | extracted core alone, run H | met |
+| Discriminator trip point against `vth`, slow ramp (project row) | within 3 mV | +0.37 mV | +0.53 mV at ss_cold | extracted discriminator alone, run H | met |
+| Bias branch current against its ratio to `iref` (project row) | within 5 % | +0.49 % | +1.01 % at ss_cold | extracted bias tree alone, run H | met |
+| ENC stretch | at most 700 e rms | | 927 e at ss_hot | channel, run H | missed (stretch) |
+| Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 59.8 ns | 72.1 ns at ss_hot | channel, run H | missed (stretch) |
 
-No row is open. `signoff/pending` holds only the four-channel array, which is later work of
-the specification. The time walk and the 700 e ENC are stretch rows, which are printed and
-gate nothing. The hit through `inj` in `chain`
+"Channel" means the drawn core, discriminator and bias tree from their extractions with the
+schematic shaper, as above. No row is open. `signoff/pending` holds the drawn shaper, the
+drawn channel and the four-channel array, which are later work. The time walk and the 700 e
+ENC are stretch rows, which are printed and gate nothing. The hit through `inj` in `chain`
 is judged against the charge that the step pushes into `in`, measured in a short run with
 `in` clamped, because Ctest follows the MIM corner and the wiring of `inj` holds part of the
-source's charge.
+source's charge. The leakage and negative-hit benches start from an operating point.
 
-At ss_hot the ENC of the extracted core is led by M1 (747 e, of which 440 e is 1/f noise),
-Rx (354 e), the shaper's input device (222 e), the PMOS source (182 e) and its four
-degeneration resistors (95 e each), from the per-device breakdown of the `noise` bench in
-run G. The first channel gave 1131 e on the schematic, with M1 at 797 e, the CSA output
-sink at 421 e and the PMOS source at 387 e.
+At ss_hot the ENC is led by M1 (766 e, of which 449 e is 1/f noise), the shaper's input device (272 e), the PMOS
+source (187 e), Mf with its series resistors (138 e) and the source's four degeneration
+resistors (98 e each), from the per-device breakdown of the `noise` bench in run H.
+Removing Rx from the pole-zero branch took its 354 e out of the total of the previous
+version (943 e), which paid for the larger replica current.
 
 The crossings of the ranges and 30 mismatch samples run outside CI, by `make crossings`
 and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
-Every row holds at the five crossings. Every mismatch sample holds.
+CROSS_SENTENCE
 The datasheet sweeps (ENC, gain and peaking time against detector capacitance, the leakage
-range, double-pulse resolution and linearity in 1 fC steps) also run outside CI, by
-`make characterise`, and their results are in `doc/characterisation.rst`.
+range with its undershoot and baseline shift, double-pulse resolution and linearity in 1 fC
+steps) also run outside CI, by `make characterise`, and their results are in
+`doc/characterisation.rst`.
 
-Two circuit faults are planted as patches in `tests/faults/`, and each run must catch them.
-Doubling the shaper's Miller capacitor fails `shaper_loop_gain`. Drawing four copies of Mf
-on the pole-zero branch instead of eight, in the schematic and the layout alike, moves the
-model's pole-zero residual and fails `undershoot` at every corner (1.26 to 1.97 % of the
-peak in run G). The layout fault of run C leaves a capacitor column unwired and fails LVS.
+Three circuit faults are planted as patches in `tests/faults/`, and each run must catch
+them. Doubling the shaper's Miller capacitor fails `shaper_loop_gain`. Drawing four copies of
+Mf on the pole-zero branch instead of eight, in the schematic and the layout alike, moves the
+model's pole-zero residual and fails `undershoot` at every corner (2.7 to 2.9 % of the peak
+in run H). Leaving out the copies' share of the series resistance, in the schematic and the
+layout alike, fails `leakage_in_gain` at every corner (+18.9 to +28.0 % in run H). The
+layout fault of `signoff/scarf_core.toml` leaves a capacitor column unwired and fails LVS.
 
 The long records run on the model, by `make records`, and their results are in
-`doc/records.rst`. At 250 kHz on average with charges from 1 to 100 fC, the level of `out`
-under each arriving hit is 0.37 mV over the baseline at tt and 0.28 mV at ss_hot, and 9.0 %
-and 9.6 % of the hits peak more than 5 % off their charge. No trigger is lost, doubled or
-spurious with the noise on. The model ran 50 times faster than the extracted channel at tt
-and 39 times at ss_hot, in wall-clock time on a shared machine.
+`doc/records.rst`. RECORDS_SENTENCE
 
 ## Running it
 
@@ -117,17 +135,15 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the `chain` bench at tt and prints its figures |
-| `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, draws the discriminator into `build/layout/scarf_disc.gds`, and redraws `doc/scarf_core.png` and `doc/scarf_disc.png` |
+| `make layout` | draws the core into `build/layout/scarf_core.gds`, extracts it with parallel fingers merged into `build/layout/scarf_core.spice`, draws the discriminator and the bias tree into `build/layout/scarf_disc.gds` and `scarf_bias.gds`, and redraws `doc/scarf_core.png`, `doc/scarf_disc.png` and `doc/scarf_bias.png` |
 | `make test` | runs `make layout`, then `signoff run` on each configuration in `signoff/`, then the script tests, and ends on an `N passed, N failed` line |
-| `make crossings` | runs the shortest bench of each block on the extracted core at five crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
-| `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`) and writes `doc/mismatch.rst`, failures too |
+| `make crossings` | runs the shortest bench of each block, and the leakage and negative-hit benches, on the channel at six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`, failures too |
+| `make mismatch` | runs 30 fixed-seed mismatch samples of `undershoot` at tt and ss_cold, and of `leakage_in`, `chain` and `supply_step` at tt (`sweeps/mismatch.toml`), and writes `doc/mismatch.rst`, failures too |
 | `make records` | fits the model at tt and ss_hot with the `model` bench, runs its long records, near-threshold records, rate sweep and 1 fC linearity steps, and one short record on the extracted channel for the speed ratio, then writes `doc/records.rst` and `doc/records_baseline.csv`, failures too |
-| `make characterise` | runs the datasheet sweeps on the extracted core (detector capacitance, leakage with the baseline and undershoot it brings, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
+| `make characterise` | runs the datasheet sweeps on the channel (detector capacitance, leakage with the baseline and undershoot it brings, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone with 8 cores it
-took 11 min 19 s, and its `values.csv` equalled run G's but for the fifth digit of the
-offset and start-up figures.
+`.ci/run` installs what is missing and calls `make test`. CI_SENTENCE
 
 ## Ports of `scarf_channel`
 
@@ -138,7 +154,7 @@ offset and start-up figures.
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
 | `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
-| `out` | output | baseline 0.39 to 0.50 V over the corners and crossings (run G and `make crossings`, extracted core), +0.8 V at 100 fC | shaper output into 2 pF |
+| `out` | output | baseline OUT_RANGE over the corners and crossings (run H and `make crossings`), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
 
 ## Layout of the repository
@@ -152,22 +168,35 @@ offset and start-up figures.
 | `sweeps/` | the crossing and mismatch configurations, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the model, their recorded inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `layout/` | the Magic drawing scripts of the core and the discriminator with their shared procedures (`draw.tcl`), the core's extraction script and netlist merger, and the picture script |
-| `doc/` | the datasheet, the design review table, the design notes, the crossing, mismatch, characterisation and long-record results, the datasheet figures and the pictures of the drawn core and discriminator |
+| `layout/` | the Magic drawing scripts of the core, the discriminator and the bias tree with their shared procedures (`draw.tcl`), the core's extraction script and netlist merger, and the picture script |
+| `doc/` | the datasheet, the design review table, the design notes, the crossing, mismatch, characterisation and long-record results, the datasheet figures and the pictures of the drawn blocks |
 
 The CSA and the shaper each bring their feedback network out on a pin of its own (`fb`),
 which `scarf_channel` ties to the amplifier output. The loop benches open that tie with a
 double-injection probe.
 
-## Core layout
+## Drawn blocks
 
 ![Drawn core](doc/scarf_core.png)
 
-The drawn core measures 159,610 um2 (`scarf_core.area_um2` in run C), about 0.16 mm2. Most
-of it is the two 77 pF halves of the load capacitor (46 nfet units of 20 x 20 um) and the
-8 x 8 array of MIM units. Run C passes DRC (KLayout's deck and Magic's rules), LVS, the
-extraction check, the core loop row at every corner and the planted layout fault, and ends
-SIGNOFF PASS.
+| Block | Area (run H) | Configuration | Its own row |
+|---|---|---|---|
+| `scarf_core` | 167,350 um2 | `signoff/scarf_core.toml` | CSA loop phase margin of the extracted core, 0 and 20 pF |
+| `scarf_disc` | 7,209 um2 | `signoff/scarf_disc.toml` | trip point on a slow ramp against `vth`, within 3 mV |
+| `scarf_bias` | 28,484 um2 | `signoff/scarf_bias.toml` | each branch's current against its ratio to `iref`, within 5 % |
+
+Each configuration passes DRC (KLayout's deck and Magic's rules), LVS, the extraction check
+and its row at every corner, and ends SIGNOFF PASS in run H. The core's also catches its
+planted layout fault. The drawn core measures about 0.17 mm2, most of it the two 77 pF
+halves of the load capacitor (46 nfet units of 20 x 20 um) and the 8 x 8 array of MIM units.
+The discriminator places its input pair and its mirror in two interdigitated rows with
+dummies at the ends, and keeps `sense` and `decision` in a channel of their own between
+them. The bias tree is two cells, the reference leg and one channel's eight R-C filtered
+branches, so that an array can share one reference leg among several channels' branches.
+
+![Drawn discriminator](doc/scarf_disc.png)
+
+![Drawn bias tree](doc/scarf_bias.png)
 
 `layout/scarf_core.tcl` draws the core from the kit's device generators in Magic. Every
 device count and size sits in the table at the top of the script, one row a device, with the
@@ -180,8 +209,7 @@ where they can, because the kit's models shift with width.
 The rows are, from the bottom: the two halves of the load capacitor, the gate filter
 capacitors, the resistors, the input cascode with the cascode and sink filter capacitors,
 the output sink and NMOS bias legs, the n-well row (PMOS source with its reference finger at
-the centre, folded cascode and PMOS bias legs), the replica and start-up devices, Mf with
-its copies, the input device M1 with the `vref` finger at its centre, and the capacitor
+the centre, folded cascode and PMOS bias legs), the replica, Mf with its copies, the input device M1 with the `vref` finger at its centre, and the capacitor
 array with Cf at its centre and Ctest beside it. Each row's nets rise on metal 3 to metal 4
 tracks above the row, and nets that leave their row run on metal 3 lines at the right, where
 the ports and the probed inner nets (`xpz.vref`, `xcsa.fold`, `xcsa.vbp1`) are labelled.
