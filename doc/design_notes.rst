@@ -505,6 +505,14 @@ The typical peaking window is derived again from the same run. The shortest peak
 the extracted core), and the longest is 97.95 ns at ss_hot (1.214 of it). The typical must
 therefore lie between 75.6 and 82.4 ns, and it does.
 
+With the feedback of this version (no Rx, shaper sized again, drawn discriminator and bias
+tree) the crossings were run again, with the leakage and negative-hit benches and a sixth
+crossing, ff at 85 C and 1.98 V with R and C low. Every row holds there. The shortest
+peaking is 64.9 ns at ss, -40 C, 1.62 V with R and C low (0.817 of the typical 79.46 ns of
+run H), and the longest is 93.5 ns at ss_hot (1.177 of it). For 3 ns to each limit the
+typical must lie between 77.1 and 82.4 ns, and 79.5 ns leaves 4.9 and 6.5 ns. The spread
+is smaller than before (0.794 to 1.214), but no bench separates the causes.
+
 Mismatch
 --------
 
@@ -680,6 +688,35 @@ the input cascode and the output sink take 128 to 149 us. The ``startup`` bench 
 keeps its 250 us, against the 80 us that a power-up run could take if the feedback alone
 set it.
 
+The final branch was weighed with leakage of both signs on the channel of run H (drawn core,
+discriminator and bias tree from their extractions, schematic shaper), in ``signoff sim``
+sweeps of ``--at leak``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - 10 nA out of ``in``
+     - 1 nA into ``in``
+     - 100 nA into ``in``
+   * - Gain at tt (mV/fC, ``linearity``)
+     - 7.951
+     - 7.989
+     - 8.087
+   * - Nonlinearity at tt (% of 800 mV, ``linearity``)
+     - 0.25
+     - 0.11
+     - 0.09
+   * - ENC at ss_hot (e rms, ``noise``)
+     - 934
+     - 927
+     - 951
+
+The ENC at 100 nA includes the shot noise of the leakage itself. ``shaper_loop`` was not
+swept, because its fixture has no detector and no leakage source. With 100 nA into ``in``
+the eight copies put about 12 uS on ``sum``, where Cpz alone is 0.1 mS at 2 MHz.
+
 The shaper had to carry the shaping that Rx's pole gave before. Rs went from 62 to 78 um and
 Cs from 12.9 to 16.15 um units, and the baseline resistor from 190 to 240 um to keep the
 baseline near 0.43 V.
@@ -713,3 +750,26 @@ idle clamp's source (``xpk``) and the hysteresis sink (``xsh``, 1.4 um instead o
 raised with it. The 2 fC trigger then takes 69.5 to 86.6 ns over the corners and the
 hysteresis is 4.1 to 5.3 mV (``walk`` and ``disc_trip`` in single ``signoff sim`` runs on
 the extracted discriminator).
+
+Small hits under mismatch on the drawn discriminator
+----------------------------------------------------
+
+``make mismatch`` on this version found the 2 fC hit of ``chain`` without a trigger in three
+of 30 samples at tt (samples 6, 8 and 14) and with two triggers in one (sample 19). Every
+other hit of every sample passed, and the same sweep on the previous version, with the
+schematic discriminator, passed every sample. The bench sets the threshold 8 mV (1 fC) over
+each sample's own baseline, so only the discriminator's own spread counts. That spread is
+small: 30 samples of ``disc_trip`` on the drawn discriminator give a trip point of
+-4.4 to +3.7 mV against ``vth`` (sigma 2.0 mV), against -6.3 to +4.6 mV (sigma 2.8 mV) with
+the first stage at half its current (``signoff sim signoff/scarf_disc.toml disc_trip
+--samples 30``). A 2 fC pulse stays over a threshold raised by such an offset for only a few
+tens of nanoseconds, and ``sense`` must cross about 0.38 V from its idle clamp level to
+``reference`` in that time (0.96 and 1.34 V at tt). The charge that a few millivolts of
+overdrive delivers then barely covers the 10 fF of drawn wiring and the devices on
+``sense``. A clamp device ten times wider (4.2 um) raised the idle level a little and
+took the 2 fC trigger at ss_hot from 86.6 to 83.4 ns, but left three of the first 19 samples
+bad, so it was not kept. The fix is a smaller idle gap, a clamp that holds ``sense`` a set
+step under ``reference`` rather than one threshold voltage under ``vdd``. It needs a new
+clamp circuit in the discriminator and its drawing, and is left open with this result
+recorded in ``doc/mismatch.rst`` and in ``signoff/pending``.
+

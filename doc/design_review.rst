@@ -175,6 +175,16 @@ Found in design
        ``in`` near its origin, and the assist is removed.
      - rows ``leakage_out_gain`` and ``leakage_out_spread`` at every corner, and ``startup``
        with 1 nA each way
+   * - 27
+     - On the drawn discriminator the 2 fC hit of ``chain``, with the threshold 1 fC over the
+       baseline, gives no trigger in three of 30 mismatch samples at tt and two triggers in
+       one. The first stage must move ``sense`` about 0.38 V from its idle clamp level with a
+       few millivolts of overdrive, over 10 fF of drawn wiring.
+     - minor (a 2 fC hit is 1 fC over the threshold, about two sigma of the offset row)
+     - Open. The input pair runs at twice its first current, which brought the nominal 2 fC
+       trigger under 87 ns at every corner, but not the slow mismatch samples. A clamp that
+       holds ``sense`` a set step under ``reference`` is the fix (design notes).
+     - ``make mismatch`` (``doc/mismatch.rst``), listed in ``signoff/pending``
 
 Review of the first channel
 ---------------------------

@@ -107,7 +107,9 @@ version (943 e), which paid for the larger replica current.
 
 The crossings of the ranges and 30 mismatch samples run outside CI, by `make crossings`
 and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
-CROSS_SENTENCE
+Every row holds at the six crossings. There the peaking spans 64.9 to 92.5 ns, so with the
+corners it keeps at least 4.9 ns to the lower limit and 6.5 ns to the upper one, and a
+-100 fC hit fires no trigger at ff, 85 C, 1.98 V either. MISMATCH_SENTENCE
 The datasheet sweeps (ENC, gain and peaking time against detector capacitance, the leakage
 range with its undershoot and baseline shift, double-pulse resolution and linearity in 1 fC
 steps) also run outside CI, by `make characterise`, and their results are in
@@ -154,7 +156,7 @@ everything that failed is on the pending list.
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
 | `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
-| `out` | output | baseline OUT_RANGE over the corners and crossings (run H and `make crossings`), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
+| `out` | output | baseline 0.38 to 0.49 V over the corners and crossings (run H and `make crossings`), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
 
 ## Layout of the repository
