@@ -304,14 +304,14 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - model and channel, run H
    * - Baseline shift at 250 kHz, 1 to 100 fC (mV)
      -
-     - REC_SHIFT_TT
-     - REC_SHIFT_SS (ss_hot)
+     - 0.24
+     - 0.24 (ss_hot)
      - none
      - model, ``make records``
    * - Hits piled up at 250 kHz (%)
      -
-     - REC_PILE_TT
-     - REC_PILE_SS (ss_hot)
+     - 11.4
+     - 12.4 (ss_hot)
      - none
      - model, ``make records``
 
@@ -443,18 +443,17 @@ Rate
 .. image:: baseline_rate.png
 
 The channel is DC coupled from ``in`` to ``out``, and the pole-zero network brings each
-pulse back to its baseline, so that a second hit 400 ns after a first of the same charge
-reads within 0.11 % of a lone hit at tt (``make characterise``). At 250 kHz on average, with charges
-spread evenly from 1 to 100 fC, the level of ``out`` under each arriving hit is 0.37 mV over
-the quiet baseline at tt and 0.28 mV at ss_hot, and rises to 2.4 mV at 1 MHz. 9.0 % of the
-hits at tt (9.6 % at ss_hot) land on the tail of an earlier pulse and peak more than 5 %
-off their charge. The mean of ``out`` over the record is 14.3 mV over the baseline at tt,
-most of it the area of the pulses themselves, which is the shift that an AC-coupled stage
-after ``out`` would see.
+pulse back to its baseline, so that a second hit DP_400_TEXT (``make characterise``). At
+250 kHz on average, with charges spread evenly from 1 to 100 fC, the level of ``out`` under
+each arriving hit is 0.24 mV over the quiet baseline at tt and at ss_hot, and rises to
+3.1 mV at 1 MHz. 11.4 % of the hits at tt (12.4 % at ss_hot) land on the tail of an earlier
+pulse and peak more than 5 % off their charge. The mean of ``out`` over the record is
+18.4 mV over the baseline at tt, most of it the area of the pulses themselves, which is the
+shift that an AC-coupled stage after ``out`` would see.
 
-With the noise on, 210 of the 2468 hits of 2 fC or more at tt arrive while ``trig`` is still
-high from an earlier pulse and give no edge of their own, and 6 arrive within 19 ns of the
-next hit and share its edge. No other hit is lost, and no trigger is doubled or spurious.
+With the noise on, 306 of the 2468 hits of 2 fC or more at tt arrive while ``trig`` is still
+high from an earlier pulse and give no edge of their own, and 4 arrive before the edge of
+the hit ahead of them and share it. No other hit is lost, and no trigger is doubled or spurious.
 These figures come from the model (``make records``), and the figure above plots the
 baseline shift against the rate at both corners.
 
@@ -621,7 +620,7 @@ microseconds.
 
 The noise is an estimate from ``.noise``: its density is chosen so that the model's output
 noise from 100 Hz to 1 GHz equals the transistors' total at the same corner. In a 1 ms run
-without hits the model gives REC_NOISE_MODEL uV rms at tt against REC_NOISE_TR uV from ``.noise``
+without hits the model gives 1100 uV rms at tt against 1096 uV from ``.noise``
 (``make records``). The density is white, so the 1/f share of the transistors' noise is not
 reproduced in the spectrum, only in the total.
 
@@ -635,7 +634,7 @@ The model is linear. MODEL_LINEARITY_TEXT The model has no
 swing limit, no large-signal behaviour of Mf, no supply or temperature dependence within
 one set of parameters, no start-up and no discriminator delay. Its trigger times are
 therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs
-a 10 ms record in REC_TIME, REC_SPEED times faster than the transistor channel
+a 10 ms record in 243 to 323 s, 41 to 54 times faster than the transistor channel
 (``make records``, wall-clock time on a shared machine, so the ratio moves from run to
 run).
 

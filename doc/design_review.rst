@@ -288,8 +288,9 @@ cases that no row held: overload, a gas-counter signal, double pulses, a Poisson
 leakage of both signs, charge of the wrong sign and a supply step. The plan for feedback of
 both signs, the drawn blocks and the four-channel array was then reviewed with those
 figures. Entries T3 and T6 concern the drawn channel and the array, which are not built
-yet. Figures in the Fix column come from run H of the README on the extracted core, unless
-the design notes are named.
+yet. Figures in the Fix column come from run H of the README, whose benches simulate the
+drawn core, discriminator and bias tree from their extractions with the schematic shaper,
+unless the design notes are named.
 
 .. list-table::
    :header-rows: 1

@@ -92,8 +92,9 @@ with resistors and capacitors high at ss and low at ff.
 | Time walk, 2 to 100 fC, threshold 1 fC | at most 35 ns | 59.8 ns | 72.1 ns at ss_hot | channel, run H | missed (stretch) |
 
 "Channel" means the drawn core, discriminator and bias tree from their extractions with the
-schematic shaper, as above. No row is open. `signoff/pending` holds the drawn shaper, the
-drawn channel and the four-channel array, which are later work. The time walk and the 700 e
+schematic shaper, as above. No row of `signoff run` is open. `signoff/pending` holds the
+drawn shaper, the drawn channel and the four-channel array, which are later work, and one
+result of `make mismatch` that is not met (see below). The time walk and the 700 e
 ENC are stretch rows, which are printed and gate nothing. The hit through `inj` in `chain`
 is judged against the charge that the step pushes into `in`, measured in a short run with
 `in` clamped, because Ctest follows the MIM corner and the wiring of `inj` holds part of the
@@ -124,7 +125,11 @@ layout alike, fails `leakage_in_gain` at every corner (+18.9 to +28.0 % in run H
 layout fault of `signoff/scarf_core.toml` leaves a capacitor column unwired and fails LVS.
 
 The long records run on the model, by `make records`, and their results are in
-`doc/records.rst`. RECORDS_SENTENCE
+`doc/records.rst`. At 250 kHz on average with charges from 1 to 100 fC, the level of `out`
+under each arriving hit is 0.24 mV over the baseline at tt and at ss_hot, and 11.4 % and
+12.4 % of the hits peak more than 5 % off their charge. No trigger is lost, doubled or
+spurious with the noise on. The model ran 41 times faster than the transistor channel at tt
+and 54 times at ss_hot, in wall-clock time on a shared machine.
 
 ## Running it
 
