@@ -8,7 +8,7 @@ threshold that you set on ``vth``. It is meant to be placed N times on one chip,
 copy biased from one reference current.
 
 * Charge gain 8.0 mV/fC with a peaking time of 79 ns at 20 pF of detector capacitance
-* ENC ENC_TT e rms at tt and 927 e rms at ss, 85 C with 20 pF
+* ENC 863 e rms at tt and 927 e rms at ss, 85 C with 20 pF
 * Linear within 0.16 % of 800 mV from 1 to 100 fC
 * Pole-zero cancellation by eight matched copies of the MOS feedback resistor, with an
   undershoot under 0.02 % of the peak for leakage from 10 nA out of ``in`` to 100 nA into it
@@ -84,7 +84,7 @@ Ports
      - discriminator threshold
    * - ``out``
      - output
-     - baseline 0.39 to 0.50 V, +0.8 V at 100 fC
+     - baseline 0.38 to 0.49 V with 1 nA of leakage, +0.8 V at 100 fC
      - shaped pulse, into at most 2 pF
    * - ``trig``
      - output
@@ -95,19 +95,21 @@ Connecting SCARF
 ----------------
 
 Feed ``iref`` with 10 uA from a current source that stays in compliance down to 0.85 V. The
-channel draws its bias from it and from ``vdd`` alone, and is settled within 139 us of power
-up at -40 C and 1.62 V (row ``startup``, run G).
+channel draws its bias from it and from ``vdd`` alone, and is settled within 136 us of power
+up at -40 C and 1.62 V (row ``startup``, run H).
 
 Connect the detector directly to ``in``. The channel is characterised at 20 pF with 1 nA of
 leakage into ``in``, and the tables below give gain, peaking and ENC from 0 to 30 pF. Keep
-the leakage between 1 nA out of ``in`` and 100 nA into it (see the leakage section below).
+the leakage between 10 nA out of ``in`` and 300 nA into it (see the leakage section below).
 
 Set ``vth`` through a source of 1 kohm or less, at the baseline of ``out`` plus the
-threshold charge times the gain. The baseline is not trimmed: it lies between 0.39 and
-0.50 V over the corners, so read it from ``out`` with no hits, or from a copy without a
-detector. A threshold of 1 fC is 8 mV over the baseline, and the discriminator adds its own
-offset of 0.4 mV at tt (model fit, run G). ``trig`` stays high until ``out`` falls 4.1 mV
-under its rising trip point.
+threshold charge times the gain. The baseline is not trimmed, lies between 0.38 and
+0.49 V over the corners and crossings with 1 nA of leakage, and moves with the leakage, so
+read it from ``out`` with no hits and the detector connected. A threshold of 1 fC is 8 mV
+over the baseline, and the discriminator adds its own offset of 0.35 to 0.53 mV over the
+corners (row ``disc_trip_point``, run H), with a spread of 2.0 mV sigma between channels
+(30 mismatch samples of ``disc_trip``, design notes). ``trig`` stays high until ``out``
+falls 4.6 to 5.8 mV under its rising trip point (``model`` bench, run H).
 
 Load ``out`` with at most 2 pF, which the characterisation uses, and ``trig`` with one
 standard-cell inverter (``sky130_fd_sc_hd__inv_1``). ``inj`` takes a voltage step through
@@ -120,7 +122,7 @@ Pulse shape
 .. image:: pulse_shapes.png
 
 The pulse peaks 79 ns after the charge arrives at tt (run H) and is back at its baseline
-BACK_TEXT (pulse shapes of ``make characterise``). Its height is proportional to the charge
+within 1 % of the peak about 520 ns after it at 10 and 100 fC (pulse shapes of ``make characterise``). Its height is proportional to the charge
 from 1 to 100 fC. The peaking time and gain move with the corners as the figure below shows
 (run H). The peaking time follows the RC corner of the shaper and the CSA's pole, from
 65.4 ns at ff_cold to 93.5 ns at ss_hot, while the gain stays between -2.9 and +3.8 % of its
@@ -148,7 +150,7 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - Source
    * - ENC, 20 pF, estimate from ``.noise`` (e rms)
      -
-     - ENC_TT
+     - 863
      - 927 (ss_hot)
      - at most 1000 at ss_hot
      - channel; ss_hot in run H, tt in ``make characterise``
@@ -327,10 +329,10 @@ Detector capacitance
 
 .. image:: cdet_peaking.png
 
-The CSA's pole and the pole-zero branch both slow down as the detector capacitance grows,
-so the gain falls and the peaking time rises with it. The table gives the points of the
-figures, from the ``noise`` and ``pulse`` benches with the detector capacitance swept
-(``make characterise``, extracted core). The 20 pF points equal those of run G.
+The CSA's pole slows down as the detector capacitance grows, so the gain falls and the
+peaking time rises with it. The table gives the points of the figures, from the ``noise``
+and ``pulse`` benches with the detector capacitance swept (``make characterise``). The
+20 pF points equal those of run H.
 
 .. list-table::
    :header-rows: 1
@@ -344,65 +346,73 @@ figures, from the ``noise`` and ``pulse`` benches with the detector capacitance 
      - Peaking tt (ns)
      - Peaking ss_hot (ns)
    * - 0
-     - 494
-     - 532
-     - 10.59
-     - 9.86
-     - 64.9
-     - 78.5
+     - 476
+     - 515
+     - 10.60
+     - 10.00
+     - 56.1
+     - 65.3
    * - 5
-     - 591
-     - 632
+     - 574
+     - 618
      - 9.75
-     - 9.20
-     - 70.0
-     - 84.6
+     - 9.29
+     - 63.2
+     - 73.8
    * - 10
-     - 690
-     - 736
-     - 9.03
-     - 8.62
-     - 74.2
-     - 89.8
+     - 671
+     - 722
+     - 9.05
+     - 8.69
+     - 69.3
+     - 81.2
    * - 15
-     - 789
-     - 839
-     - 8.40
-     - 8.10
-     - 77.9
-     - 94.4
+     - 767
+     - 825
+     - 8.45
+     - 8.18
+     - 74.7
+     - 87.7
    * - 20
-     - 887
-     - 943
-     - 7.86
-     - 7.63
-     - 81.1
-     - 98.4
+     - 863
+     - 927
+     - 7.93
+     - 7.72
+     - 79.5
+     - 93.5
    * - 25
-     - 985
-     - 1047
-     - 7.38
-     - 7.22
-     - 83.9
-     - 102.0
+     - 958
+     - 1028
+     - 7.48
+     - 7.32
+     - 83.8
+     - 98.8
    * - 30
-     - 1083
-     - 1150
-     - 6.96
-     - 6.85
-     - 86.5
-     - 105.2
+     - 1052
+     - 1128
+     - 7.08
+     - 6.97
+     - 87.8
+     - 103.7
 
 Leakage, double pulses and supply
 ---------------------------------
 
 The feedback resistor Mf carries the detector's leakage of either sign, so the leakage sets
 the level of ``csa_out`` and, through the pole-zero copies, the baseline of ``out``. The
-baseline rises by about BASE_SLOPE mV for each nA into ``in`` (``make characterise``), so you
+baseline rises by about 1.5 mV at tt (1.8 mV at ss_hot) for each nA into ``in`` (``make characterise``), so you
 must set ``vth`` from the baseline that you measure with the detector connected, not from a
 figure of this page. The channel has no baseline holder.
 
-LEAK_RANGE_TEXT
+The 10 fC gain stays within 5 % of its value at 1 nA from 10 nA out of ``in`` to 300 nA
+into it, at tt and at ss_hot, and ``out`` settles within 0.13 mV before each hit over that
+range. At 30 nA out of ``in`` Mf runs into the replica current of each copy (34 nA at tt)
+and the gain leaves the band, and at 1000 nA into ``in`` the baseline rises past 1.5 V.
+The undershoot after 100 fC stays under 0.025 % of the peak from 10 nA out to 300 nA in.
+These figures come from ``make characterise``: the ``leakage_startup`` bench, which powers
+the channel up with the leakage rising alongside the supply and hits it 200 us later, and
+the ``undershoot`` bench from an operating point, on a grid of 1, 3, 10, 30, 100, 300 and
+1000 nA each way with 50 nA into ``in`` as well.
 
 The leakage rows of the sign-off hold at every corner (run H). With 10 nA out of ``in`` the
 10 fC gain moves by -0.8 to -1.3 % against its value with 1 nA into it, and ``out`` stays
@@ -416,15 +426,16 @@ while Cf discharges, so the pole-zero network still cancels, and ``out`` is back
 (project rows ``negative_hit_triggers`` and ``negative_hit_recovery``, run H). The charge
 of such a hit is not measured.
 
-Two hits of 10 fC at tt give two triggers when they are 300 ns apart, and the second then
-reads 0.96 % high. At 200 ns they give one trigger and the second reads 7.0 % high. The
+Two hits of 10 fC at tt give two triggers when they are 400 ns apart, and the second then
+reads 1.6 % high. At 300 ns they give one trigger and the second reads 5.7 % high. The
 sweep's spacings were 100, 150, 200, 300, 400, 600 and 1000 ns, so the double-pulse
-resolution lies between 200 and 300 ns for both the triggers and a second peak within 5 %
-(``make characterise``, extracted core).
+resolution lies between 300 and 400 ns for both the triggers and a second peak within 5 %
+(``make characterise``). The longer shaping of this version moved it from between 200 and
+300 ns.
 
-A 10 mV step on ``vdd`` with 10 ns edges moves ``out`` by 0.75 to 1.98 mV over the corners,
+A 10 mV step on ``vdd`` with 10 ns edges moves ``out`` by 0.55 to 1.97 mV over the corners,
 with no trigger (project rows ``supply_step_excursion`` and ``supply_step_triggers``,
-run G).
+run H).
 
 Noise
 -----
@@ -434,8 +445,9 @@ Noise
 The ENC at 20 pF is an estimate from ``.noise`` of the whole channel, integrated from 100 Hz
 to 1 GHz at ``out`` and divided by the gain of a 10 fC hit. At ss_hot it is 927 e rms
 (run H). The input device M1 gives 766 e of it (621 e thermal, 449 e 1/f), the shaper's
-input device 272 e, the CSA's PMOS source 187 e, Mf with its series resistors 138 e, and
-each of the source's four degeneration resistors 98 e. CDET_NOISE_TEXT
+input device 272 e, the CSA's PMOS source 187 e, Mf 138 e, and
+each of the source's four degeneration resistors 98 e. The ENC rises by about 19 e per pF of detector
+capacitance, from 477 e at 0 pF to 1052 e at 30 pF at tt (``make characterise``).
 
 Rate
 ----
@@ -443,7 +455,8 @@ Rate
 .. image:: baseline_rate.png
 
 The channel is DC coupled from ``in`` to ``out``, and the pole-zero network brings each
-pulse back to its baseline, so that a second hit DP_400_TEXT (``make characterise``). At
+pulse back to its baseline, so that a second hit 600 ns after a first of the same charge
+reads within 0.33 % of a lone hit at tt (``make characterise``). At
 250 kHz on average, with charges spread evenly from 1 to 100 fC, the level of ``out`` under
 each arriving hit is 0.24 mV over the quiet baseline at tt and at ss_hot, and rises to
 3.1 mV at 1 MHz. 11.4 % of the hits at tt (12.4 % at ss_hot) land on the tail of an earlier
@@ -452,8 +465,8 @@ pulse and peak more than 5 % off their charge. The mean of ``out`` over the reco
 shift that an AC-coupled stage after ``out`` would see.
 
 With the noise on, 306 of the 2468 hits of 2 fC or more at tt arrive while ``trig`` is still
-high from an earlier pulse and give no edge of their own, and 4 arrive before the edge of
-the hit ahead of them and share it. No other hit is lost, and no trigger is doubled or spurious.
+high from an earlier pulse and give no edge of their own, and in 4 cases the next hit
+arrives before a hit's edge and the two share one edge. No other hit is lost, and no trigger is doubled or spurious.
 These figures come from the model (``make records``), and the figure above plots the
 baseline shift against the rate at both corners.
 
@@ -630,7 +643,9 @@ model/scarf_channel_tb.sv``, and run ``vvp`` with ``+hits=FILE``, a list of
 ``time_ns charge_fc`` lines. The testbench writes ``out`` and ``trig`` (``+wave=FILE``) and
 each hit's level and peak with the edges of ``trig`` (``+events=FILE``).
 
-The model is linear. MODEL_LINEARITY_TEXT The model has no
+The model is linear. Against the transistors' peaks in 1 fC steps from 1 to 100 fC at tt
+(``make characterise``, nonlinearity 0.099 %), the model's peaks (gain 7.960 mV/fC, ``make
+records``) lie -0.18 to +0.42 % off. The model has no
 swing limit, no large-signal behaviour of Mf, no supply or temperature dependence within
 one set of parameters, no start-up and no discriminator delay. Its trigger times are
 therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs

@@ -101,7 +101,7 @@ is judged against the charge that the step pushes into `in`, measured in a short
 source's charge. The leakage and negative-hit benches start from an operating point.
 
 At ss_hot the ENC is led by M1 (766 e, of which 449 e is 1/f noise), the shaper's input device (272 e), the PMOS
-source (187 e), Mf with its series resistors (138 e) and the source's four degeneration
+source (187 e), Mf (138 e) and the source's four degeneration
 resistors (98 e each), from the per-device breakdown of the `noise` bench in run H.
 Removing Rx from the pole-zero branch took its 354 e out of the total of the previous
 version (943 e), which paid for the larger replica current.
