@@ -110,7 +110,13 @@ The crossings of the ranges and 30 mismatch samples run outside CI, by `make cro
 and `make mismatch`. Their results are in `doc/crossings.rst` and `doc/mismatch.rst`.
 Every row holds at the six crossings. There the peaking spans 64.9 to 92.5 ns, so with the
 corners it keeps at least 4.9 ns to the lower limit and 6.5 ns to the upper one, and a
--100 fC hit fires no trigger at ff, 85 C, 1.98 V either. MISMATCH_SENTENCE
+-100 fC hit fires no trigger at ff, 85 C, 1.98 V either. In 30 mismatch samples the undershoot stays at or below 0.013 % at tt and
+0.058 % at ss_cold, the gain with 100 nA into `in` moves by 1.2 to 2.0 % with at most
+0.017 % of undershoot, and the supply step moves `out` by at most 1.9 mV with no trigger.
+In `chain`, 26 samples pass, but the 2 fC hit, 1 fC over the threshold, gets no trigger in
+three samples and two triggers in one. The previous version, with the schematic
+discriminator, passed every sample. This miss is listed in `signoff/pending`
+(`mismatch_small_hit`), and `doc/design_notes.rst` gives its cause.
 The datasheet sweeps (ENC, gain and peaking time against detector capacitance, the leakage
 range with its undershoot and baseline shift, double-pulse resolution and linearity in 1 fC
 steps) also run outside CI, by `make characterise`, and their results are in
