@@ -666,4 +666,7 @@ What SCARF does not do
   the ENC misses the stretch goal of 700 e. Both are printed by every run and gate nothing.
 * The baseline is not trimmed and not held against leakage, so the threshold must be set
   from each channel's own baseline with its detector connected.
+* With the threshold 1 fC over the baseline, a 2 fC hit gave no trigger in three of 30
+  mismatch samples at tt and two triggers in one (``make mismatch``). The discriminator's
+  first stage is too slow for a few millivolts of overdrive on its drawn wiring.
 * The shaper is not drawn, so the channel's area and the wiring between blocks are estimates.

@@ -5,8 +5,10 @@ Each design failure met while building the channel is kept here with its cause a
 The figures come from runs of the named bench at the named corner (``signoff sim``), made
 on the design as it stood at that step. They are from the schematic unless a section names
 the extracted core. The sections on the layout, the crossings and mismatch are from the
-extracted core with the schematic shaper, discriminator and bias tree. The current figures
-are those of run G and run C in the README, both on the extracted core.
+extracted core with the schematic shaper, discriminator and bias tree, up to the section on
+feedback for current of both signs, which names its netlists. Run G was the previous
+version's sign-off run. The current figures are those of run H in the README, on the drawn
+core, discriminator and bias tree from their extractions with the schematic shaper.
 
 Folded cascode left its source in triode
 ----------------------------------------
