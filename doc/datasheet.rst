@@ -258,13 +258,13 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - channel, run H
    * - 10 fC gain change, 100 nA into ``in`` (%)
      - +0.81
-     - +1.22
+     - +1.51
      - +2.18
      - within 5 (project row)
      - channel, run H
    * - Undershoot after 100 fC, 100 nA into ``in`` (% of peak)
      - 0.013
-     - 0.015
+     - 0.014
      - 0.018
      - at most 1 (project row)
      - channel, run H
@@ -276,7 +276,7 @@ threshold is 1 fC over the baseline. Min and max are over the corners that the r
      - channel, run H
    * - Recovery of ``out`` within 8 mV after a -100 fC hit (us)
      - 0.43
-     - 0.53
+     - 0.52
      - 0.63
      - at most 10 (project row)
      - channel, run H

@@ -81,10 +81,10 @@ with resistors and capacitors high at ss and low at ff.
 | Shaper loop gain at 2 MHz (project row) | at least 10 | 15.8 | 11.3 at ss_hot | channel, run H | met |
 | Gain change with 10 nA out of `in` (project row) | within 5 % | -1.27 % | -1.27 % at tt | channel, run H | met |
 | Spread of `out` over 50 us with 10 nA out of `in` (project row) | at most 2 mV | 0 mV | 0 mV at every corner | channel, run H | met |
-| Gain change with 100 nA into `in` (project row) | within 5 % | +1.22 % | +2.18 % at ff_cold | channel, run H | met |
-| Undershoot after 100 fC with 100 nA into `in` (project row) | at most 1 % of peak | 0.015 % | 0.018 % at ss_hot | channel, run H | met |
+| Gain change with 100 nA into `in` (project row) | within 5 % | +1.51 % | +2.18 % at ff_cold | channel, run H | met |
+| Undershoot after 100 fC with 100 nA into `in` (project row) | at most 1 % of peak | 0.014 % | 0.018 % at ss_hot | channel, run H | met |
 | Triggers after a -100 fC hit (project row) | 0 | 0 | 0 at every corner | channel, run H | met |
-| Recovery of `out` within 8 mV after a -100 fC hit (project row) | at most 10 us | 0.53 us | 0.63 us at ss_hot | channel, run H | met |
+| Recovery of `out` within 8 mV after a -100 fC hit (project row) | at most 10 us | 0.52 us | 0.63 us at ss_hot | channel, run H | met |
 | Core loop phase margin, 0 and 20 pF | at least 50 degrees | | 92.1 to 93.9 degrees over the corners | extracted core alone, run H | met |
 | Discriminator trip point against `vth`, slow ramp (project row) | within 3 mV | +0.37 mV | +0.53 mV at ss_cold | extracted discriminator alone, run H | met |
 | Bias branch current against its ratio to `iref` (project row) | within 5 % | +0.49 % | +1.01 % at ss_cold | extracted bias tree alone, run H | met |
@@ -156,7 +156,11 @@ everything that failed is on the pending list.
 | `make characterise` | runs the datasheet sweeps on the channel (detector capacitance, leakage with the baseline and undershoot it brings, double pulses, pulse shapes and 1 fC linearity steps) with `signoff sim`, four simulations at a time, and writes `doc/characterisation.rst` and its tables `doc/characterisation_*.csv`, failures too |
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
-`.ci/run` installs what is missing and calls `make test`. CI_SENTENCE
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
+fac5964 with 8 cores and an empty `HOME` it took 7 min 22 s of wall time and 34 min 21 s of
+CPU time (user 33 min 23 s, sys 58 s), ended on `120 passed, 0 failed`, and its `values.csv`
+equalled run H's but for the fifth digit of the offset. Later commits changed only
+documents.
 
 ## Ports of `scarf_channel`
 
