@@ -627,7 +627,7 @@ SPICE netlists), 100 fC for the tail and 10 fC for the gain, unless another corn
    * - Run G circuit (Rx in the branch, 5 nA a copy)
      - 0 %
      - 1.21 %
-     - +3.9 %
+     - +3.9 % (power-up runs of ``make characterise``, extracted core)
    * - Replica at 34 nA a copy, Rx kept
      - 0.73 %
      -
