@@ -628,8 +628,8 @@ directly, without splitting them into time constants. The pole-zero branch has n
 resistor of its own, and the quadratic carries the CSA's pole together with the settling
 of the summing node, which the shaper holds with a finite loop gain. The bench prints them
 as ``a1_ns`` and ``a2_ns2``. eps and tauf describe the residual tail of the pole-zero
-cancellation, whose current has the same sign as the pulse and decays over a few
-microseconds.
+cancellation, whose current has the same sign as the pulse and decays over about a
+microsecond.
 
 The noise is an estimate from ``.noise``: its density is chosen so that the model's output
 noise from 100 Hz to 1 GHz equals the transistors' total at the same corner. In a 1 ms run

@@ -544,7 +544,8 @@ The CSA and pole-zero quadratic comes out with tauP negative at every corner (-1
 tt, run G, fitted on the extracted core). The fit gives only a1 = tau1 + tauL + tauP and a2 = tau1 tauL, and tau1 is taken from
 the pole-zero branch itself. The fitted quadratic also carries the settling of the summing
 node, which the shaper holds with finite loop gain, so a2 / tau1 exceeds the CSA's own
-tauL and the rest of a1 turns negative. Only a1 and a2 enter the response.
+tauL and the rest of a1 turns negative. Only a1 and a2 enter the response. With Rx gone the
+branch has no tau1 to split them by, and the model now carries a1 and a2 themselves.
 
 First analysis of the long record
 ---------------------------------
