@@ -68,7 +68,7 @@ Ports
      - one supply for every block
    * - ``in``
      - input
-     - about 0.6 V DC
+     - 0.58 to 0.67 V DC over the corners
      - detector electrode, positive charge only
    * - ``inj``
      - input
@@ -76,7 +76,7 @@ Ports
      - test charge through Ctest
    * - ``iref``
      - input
-     - 10 uA into the pin, which rests at 0.86 to 0.93 V
+     - 10 uA into the pin, which rests at 0.86 to 0.93 V over the corners
      - reference current
    * - ``vth``
      - input
@@ -90,6 +90,9 @@ Ports
      - output
      - 0 or ``vdd``
      - discriminator output, into one standard-cell input
+
+The levels of ``in`` and ``iref`` come from operating points of the channel of run H at the
+four corners.
 
 Connecting SCARF
 ----------------

@@ -167,12 +167,16 @@ documents.
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply |
-| `in` | input | about 0.6 V DC | detector, positive charge |
+| `in` | input | 0.58 to 0.67 V DC over the corners | detector, positive charge |
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
-| `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V | reference current |
+| `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V over the corners | reference current |
 | `vth` | input | baseline plus threshold | discriminator threshold |
 | `out` | output | baseline 0.38 to 0.49 V over the corners and crossings (run H and `make crossings`), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd` | discriminator output |
+
+The levels of `in` and `iref` come from operating points of the channel of run H (drawn core,
+discriminator and bias tree from their extractions, schematic shaper) at the four corners,
+and the shift of `out` with leakage from `make characterise`.
 
 ## Layout of the repository
 
