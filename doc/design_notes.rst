@@ -771,7 +771,12 @@ tens of nanoseconds, and ``sense`` must cross about 0.38 V from its idle clamp l
 overdrive delivers then barely covers the 10 fF of drawn wiring and the devices on
 ``sense``. A clamp device ten times wider (4.2 um) raised the idle level a little and
 took the 2 fC trigger at ss_hot from 86.6 to 83.4 ns, but left three of the first 19 samples
-bad, so it was not kept. The fix is a smaller idle gap, a clamp that holds ``sense`` a set
+bad, so it was not kept. A third attempt ran the input pair at about three times its first
+current (``xpr`` 1/1.2) with the clamp source at 3 um: the 2 fC trigger at ss_hot slowed to
+105.9 ns, eight of the first 19 samples of ``chain`` were bad, and one of 30 samples of
+``disc_trip`` never tripped, so it was not kept either. The three attempts are single runs of
+``walk`` at ss_hot, ``disc_trip`` with 30 samples and ``chain`` with the first 19 samples of
+``sweeps/mismatch.toml``, all on the extracted discriminator. The fix is a smaller idle gap, a clamp that holds ``sense`` a set
 step under ``reference`` rather than one threshold voltage under ``vdd``. It needs a new
 clamp circuit in the discriminator and its drawing, and is left open with this result
 recorded in ``doc/mismatch.rst`` and in ``signoff/pending``.

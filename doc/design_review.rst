@@ -183,7 +183,8 @@ Found in design
      - minor (a 2 fC hit is 1 fC over the threshold, about two sigma of the offset row)
      - Open. The input pair runs at twice its first current, which brought the nominal 2 fC
        trigger under 87 ns at every corner, but not the slow mismatch samples. A clamp that
-       holds ``sense`` a set step under ``reference`` is the fix (design notes).
+       holds ``sense`` a set step under ``reference`` is the fix. A wider clamp device and
+       a pair at three times its first current were tried and not kept (design notes).
      - ``make mismatch`` (``doc/mismatch.rst``), listed in ``signoff/pending``
 
 Review of the first channel

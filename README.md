@@ -159,8 +159,10 @@ everything that failed is on the pending list.
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
 fac5964 with 8 cores and an empty `HOME` it took 7 min 22 s of wall time and 34 min 21 s of
 CPU time (user 33 min 23 s, sys 58 s), ended on `120 passed, 0 failed`, and its `values.csv`
-equalled run H's but for the fifth digit of the offset. Later commits changed only
-documents.
+equalled run H's but for the fifth digit of the offset. A second clean-clone run, of
+8aa5df2 on a machine shared with one other simulation, took 8 min 60 s and 38 min 27 s of
+CPU time with the same result. Later commits changed only documents and the reason text of
+one pending row.
 
 ## Ports of `scarf_channel`
 
