@@ -7,9 +7,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 .PHONY: sim test layout crossings mismatch records characterise plots clean
 
-# chain bench at the typical corner
-sim:
-	$(SIGNOFF) sim signoff/scarf.toml chain --corner tt
+# chain bench at the typical corner on the drawn blocks, with each hit's result
+sim: layout
+	$(SIGNOFF) sim signoff/scarf.toml chain --corner tt --out build/sim
+	@echo "== hits of the chain bench (build/sim/spec/chain/tt)"
+	@cat build/sim/spec/chain/tt/post.log
 
 # the core layout, every sign-off configuration, then the script tests
 test: layout

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(out) v(trig) v(vdd) v(in) i(vinj) i(vclamp)
+save v(out) v(trig) v(vdd) v(in) v(vth) i(vinj) i(vclamp)
 
 * baseline with the threshold out of the way
 tran 1n 1.5u
@@ -55,6 +55,11 @@ alterparam inj_at = 22u
 alterparam vth_level = $threshold_text
 reset
 tran 0.5n 27u 0 2n
+
+* threshold at the pin against its source, before the first hit
+meas tran vth_pin avg v(vth) from=1u to=1.9u
+let vth_offset_mv = (vth_pin - $threshold_text)*1000
+echo "vth_offset_mv = $&vth_offset_mv"
 
 * hit list for the bad-hit count
 echo "vdd $supply_text" > chain_hits.txt

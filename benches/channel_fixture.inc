@@ -12,15 +12,16 @@ iref vdd iref pwl(0 {10u*supply_start} 10u 10u)
 * test injection, 50 ohm source
 rinj inj_source inj 50
 
-* threshold, 1 kohm source
-rvth vth_source vth 1k
+* threshold from a simple DAC, 10 kohm
+rvth vth_source vth 10k
 
 * detector with its leakage into in
 cdet in 0 {cdet}
 ileak 0 in {leak}
 
-* loads
+* loads, with trig on a route to the edge of the channel and the next gate
 cout out 0 2p
+ctrig trig 0 0.5p
 xload trig 0 0 vdd vdd trig_b sky130_fd_sc_hd__inv_1
 
 xchan in inj iref vth out trig vdd 0 scarf_channel

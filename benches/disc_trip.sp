@@ -6,10 +6,13 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbn_csa vbnc_csa vbn_pz vbnc_pz vbn_shaper vbnc_shaper vbn_disc vbnc_disc vdd 0 scarf_bias
 
-* threshold 8 mV over a 0.45 V baseline, through 1 kohm
+* threshold 8 mV over a 0.45 V baseline, through the 10 kohm of a simple threshold DAC
 .param vth_level=0.458
-rvth vth_source vth 1k
+rvth vth_source vth 10k
 vvth vth_source 0 {vth_level}
+
+* The control section cannot read a .param, so .csparam hands it the source level.
+.csparam source_level={vth_level}
 
 * out from the shaper's 1 kohm and 2 pF, 0.25 mV/us up through the threshold and back.
 * Halving this slope moved the rising trip by 0.04 to 0.05 mV at the four corners on the
@@ -26,8 +29,7 @@ set num_threads=1
 save v(out) v(vth) v(trig) v(vdd)
 tran 20n 245u 0 20n
 
-* input and threshold where trig crosses half the supply. vth is read at the pin, past
-* the 1 kohm that carries the discriminator's own current.
+* input where trig crosses half the supply, against the source behind the 10 kohm
 meas tran supply find v(vdd) at=1u
 let trig_level = supply/2
 let t_rise = 0
@@ -43,10 +45,12 @@ meas tran vth_fall find v(vth) at=t_fall
 if t_rise = 0 or t_fall = 0
   echo "trig did not rise and fall on the ramp"
 else
-  let trip_error_mv = (out_rise - vth_rise)*1000
-  let hysteresis_mv = trip_error_mv - (out_fall - vth_fall)*1000
+  let trip_error_mv = (out_rise - source_level)*1000
+  let hysteresis_mv = (out_rise - out_fall)*1000
+  let vth_offset_mv = (vth_rise - source_level)*1000
   echo "trip_error_mv = $&trip_error_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
+  echo "vth_offset_mv = $&vth_offset_mv"
 end
 .endc
 .end

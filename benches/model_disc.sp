@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbn_csa vbnc_csa vbn_pz vbnc_pz vbn_shaper vbnc_shaper vbn_disc vbnc_disc vdd 0 scarf_bias
 xdisc out vth trig vbn_disc vbnc_disc vdd 0 scarf_disc
-rvth vth_source vth 1k
+rvth vth_source vth 10k
 vvth vth_source 0 {vth_level}
 
 * out from the shaper's level, 2 mV/us up through the threshold and back

@@ -3,10 +3,11 @@
 .include $ROOT/cells/scarf_channel.spice
 .include $ROOT/benches/channel_fixture.inc
 
-* idle channel, threshold above the baseline
+* idle channel, threshold about 3 fC over the typical baseline, where the threshold servo
+* carries its working current
 idet 0 in dc 0
 vinj inj_source 0 0
-vvth vth_source 0 0.9
+vvth vth_source 0 0.45
 
 .control
 set num_threads=1

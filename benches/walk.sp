@@ -12,15 +12,21 @@ vvth vth_source 0 {vth_level}
 
 .control
 set num_threads=1
-save v(out) v(trig) v(vdd)
+save v(out) v(trig) v(vdd) v(vth)
 
 * baseline with the threshold out of the way
 tran 1n 1.5u
 meas tran baseline avg v(out) from=1u to=1.5u
 let threshold = baseline + 0.008
+set threshold_text = "$&threshold"
 alterparam vth_level = $&threshold
 reset
 tran 0.2n 12u 1.5u
+
+* threshold at the pin against its source
+meas tran vth_pin avg v(vth) from=1.5u to=1.9u
+let vth_offset_mv = (vth_pin - $threshold_text)*1000
+echo "vth_offset_mv = $&vth_offset_mv"
 
 * trigger delay after each hit's charge midpoint
 meas tran half_vdd find v(vdd) at=1.9u

@@ -21,21 +21,25 @@ xrd3 vdd source_top vss sky130_fd_pr__res_high_po_5p73 l=2.25
 xrd4 vdd source_top vss sky130_fd_pr__res_high_po_5p73 l=2.25
 
 * folded cascode
-* short L for its low threshold, so its gate stays above 0.3 V with the fold 0.38 V under vdd
-xmp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=20 ad=0.7 as=0.7 pd=5.28 ps=5.28
+* Short L for its low threshold, and 80 fingers at 2.5 uA each for a small overdrive. With the
+* fold 0.38 V under vdd its gate sits 0.25 V above vss at ss_cold, enough for the cascode xmb2c.
+xmp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=80 ad=0.7 as=0.7 pd=5.28 ps=5.28
 
 * output sink, 0.2 mA
-xmn4 csa_out vbnc sink vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+* twice xmn3's width, so its smaller gate-source drop lifts the sink node by 25 mV for xmn3
+xmn4 csa_out vbnc sink vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6
 xmn3 sink vsink sink_bottom vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
-* 500 ohm, 0.1 V of degeneration, all that csa_out leaves after two 100 fC hits at ss_hot
-xrs sink_bottom vss vss sky130_fd_pr__res_high_po_5p73 l=7.5
+* 285 ohm, 0.06 V of degeneration, so xmn3 keeps 70 mV beyond vdsat at ss_cold. The cut from
+* 0.1 V costs about 8 e of ENC at ss_hot.
+xrs sink_bottom vss vss sky130_fd_pr__res_high_po_5p73 l=3.75
 
 * sink reference
 * one source finger into a 15 um slice of the sink on 13 times its resistor
 xrsrt vdd sink_ref_top vss sky130_fd_pr__res_high_po_0p35 l=6.1
 xmsr sink_ref vbp1 sink_ref_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnr sink_ref sink_ref sink_ref_bottom vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrsr sink_ref_bottom vss vss sky130_fd_pr__res_high_po_0p35 l=6.1
+* halved with xrs, to hold the ratio
+xrsr sink_ref_bottom vss vss sky130_fd_pr__res_high_po_0p35 l=3.05
 
 * sink gate filter
 xrsf sink_ref vsink vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -45,7 +49,8 @@ xcsf vss vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=5 ad=5.8 as=5.8 pd=40
 * one source finger on 120 times the degeneration, over a slice of xmp2 so its drain sits at the fold level
 xrdb1 vdd bias1_top vss sky130_fd_pr__res_high_po_0p35 l=6.1
 xmb1 bias1f bias1 bias1_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmb1k bias1 vbp2 bias1f vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* six fingers of xmp2 at its 2.5 uA each
+xmb1k bias1 vbp2 bias1f vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=6 ad=0.7 as=0.7 pd=5.28 ps=5.28
 * 15 uA from one plain device, because the gate sits only 0.19 V above vss at ss_cold
 xmb1s bias1 vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
@@ -58,8 +63,11 @@ xcb1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=20 m=5 ad=7.25 as=7.25 pd=5
 * cascode gate bias
 * narrow short diode at 15 uA on the degeneration drop, so the fold sits 0.38 V under vdd
 xrdb2 vdd bias2_top vss sky130_fd_pr__res_high_po_0p35 l=6.1
-xmb2 bias2 bias2 bias2_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb2c bias2 vbnc bias2s vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 0.55 um, a model bin, for the same fold level under the wider xmp2
+xmb2 bias2 bias2 bias2_top vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* Short and narrow for a high threshold, so at ss_cold it holds 60 mV beyond vdsat with its
+* drain at 0.25 V and still leaves xmb2s 60 mV.
+xmb2c bias2 vbnc bias2s vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xmb2s bias2s vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * cascode gate filter

@@ -781,3 +781,114 @@ step under ``reference`` rather than one threshold voltage under ``vdd``. It nee
 clamp circuit in the discriminator and its drawing, and is left open with this result
 recorded in ``doc/mismatch.rst`` and in ``signoff/pending``.
 
+
+Discriminator with a threshold input that draws no current
+----------------------------------------------------------
+
+The discriminator of run H took ``vth`` on the source of one side of its common-gate pair, so
+2.8 to 3.9 uA came out of the pin, and ``trig`` fell through a 1 uA sink. Its replacement
+keeps ``vth`` on gates only, drives ``trig`` from a CMOS stage, and was designed in this
+order. Figures in this section come from single ngspice runs of the discriminator in the
+channel at the named corner (drawn core and bias tree from their extractions, schematic
+shaper), with ``trig_release`` and ``walk`` read as their benches define them, unless a
+section names ``signoff sim``.
+
+An NMOS pair with ``out`` and ``vth`` on its gates was tried first, with a wide tail that
+sits in triode at the low common mode. The baseline is only 0.42 to 0.49 V, so at ss_cold
+and ff_cold a pair of 200 um a side carried 0.3 uA a side, its first stage had its pole at
+11 to 14 MHz, and a 10 fC hit released ``trig`` 40 to 58 ns after ``out`` fell back through
+the threshold. A pair that large also couples a fast rise of ``out`` into its drains through
+50 fF of gate-drain capacitance, which delayed a 100 fC trigger by 20 ns, and a cascode that
+stopped this starved the pair once ``out`` rose above 1 V. It was not kept.
+
+The kept circuit returns to the common-gate pair, whose current is set by its gate bias and
+not by the common mode, and gives it a copy of ``vth``. A slow servo (an NMOS pair of
+100 um2 a side on ``vth`` and on the copy, a cascoded PMOS mirror and a follower) holds the
+copy, ``reference``, within 0.5 mV of the pin at every corner. Four faults were met on the
+way:
+
+* Two integrators in the servo loop oscillated until a follower, with a resistor to
+  ``vss``, was made to drive ``reference`` directly.
+* The servo mirror's two drains sat 0.6 V apart, so channel-length modulation left
+  ``reference`` 1 to 2.6 mV under ``vth``. The mirror's diode side now takes its gate one
+  NMOS Vgs under its drain, which brings both drains to about 1.3 V and the offset under
+  0.2 mV.
+* A 10 mV supply step made ``reference`` ring by 5 to 10 mV, and at ff_cold that fired
+  ``trig``. The servo's diode node now has its capacitor to ``vdd``, so the mirror's gate
+  follows the supply, and the servo's output capacitor is twice as large. The ring is now
+  0.7 to 0.9 mV.
+* ``out`` couples into the common-gate bias through xm1's gate capacitance, and with the bias
+  diode at 1 uA the bias lagged ``out`` by a few millivolts during the slow fall of a pulse.
+  The diode now carries 5 uA.
+
+The first PMOS loads and outputs of 1 x 0.5 um units gave 3.7 mV of trip sigma in 30
+samples. The kit's pfet_01v8 carries about 3.5 mV of threshold sigma at 2.5 um2 (30 samples
+of a pair of diodes), as large as the NMOS, so the loads and outputs were made 1 x 2 um
+units with about 0.15 V of resistor degeneration, and the servo mirror 8 x 16 um. The trip
+sigma then came to 1.4 to 1.5 mV (30 samples of a ramp on the schematic, and a sum over
+the devices' sensitivities that agreed with it).
+
+The drawn discriminator first released ``trig`` 28 to 50 ns after ``out`` fell through the
+threshold, against 6 to 24 ns for the schematic (``signoff sim`` of ``trig_release``). Its
+wiring puts 36 fF on ``decision``, 38 fF on each load node and 10 fF on ``flip``, which the
+0.5 uA load of ``flip`` moved through the first inverter's threshold in 25 ns. ``flip`` now
+has 4 uA, the first inverter switches near 0.6 V, and the 50 fF capacitors that had set the
+load nodes' poles are gone, since the wiring does it. The clamp on ``decision`` then takes a
+quarter of the load current at the trip, and the compensating current ``xpc`` returns part
+of it, which leaves the trip 1.3 to 1.9 mV over ``vth`` on the drawn block. Each millivolt of
+that offset brings the release 12 ns earlier and the 2 fC trigger about 4 ns later, and the
+values that were run are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - ``xpc``
+     - Trip over ``vth``
+     - ``trig_release``
+     - 2 fC trigger delay
+   * - w 1, l 1 (schematic with estimated wiring)
+     - -0.6 to -1.5 mV
+     - 29 to 55 ns
+     - 46 to 60 ns
+   * - none (schematic with estimated wiring)
+     - +1.4 to +2.6 mV
+     - 4 to 16 ns
+     - 58 to 76 ns
+   * - w 1, l 2 (drawn)
+     - +1.8 to +2.4 mV
+     - 7.6 to 18.6 ns
+     - 57 to 80 ns
+   * - w 1, l 1.5 (drawn, kept)
+     - +1.3 to +1.9 mV
+     - 11.6 to 23.8 ns
+     - 55 to 76 ns
+
+The hysteresis is a 0.6 % larger pull-up on ``decision`` while ``trig`` is high, 0.12 to
+0.26 mV. The model's noisy records of run H gave no double trigger without hysteresis, and
+each millivolt of it delays the release of a 10 fC hit by 12 ns, because ``out`` falls back
+through the threshold at only 0.084 to 0.112 mV/ns.
+
+The time walk from 2 to 100 fC stays at 36 to 49 ns against the 35 ns stretch goal. The
+100 fC trigger takes 15 to 25 ns, of which about 5 ns pass before ``out`` reaches the
+threshold and the rest in the common-gate stage's load nodes and ``decision``, and the 2 fC
+trigger needs 20 to 30 ns more at a few millivolts of overdrive. The pulse itself accounts
+for about 27 ns of walk, so the discriminator adds 9 to 22 ns against the 7 ns that the goal
+leaves it.
+
+CSA bias legs at ss_cold
+------------------------
+
+Operating points of the extracted core at ss_cold showed the folded cascode's gate
+``vbp2`` 0.174 V above ``vss`` (its comment said 0.3 V), 25 mV across the cascode ``xmb2c``
+of its diode leg against a vdsat of 78 mV, and 78 mV across the sink ``xmn3`` against
+82 mV. Widening the diode ``xmb2`` alone raised ``vbp2`` but lifted the fold with it, which
+left ``xmp1`` 3 mV at a diode width of 0.7 um, and a 5 um ``xmb2c`` of 0.5 um length left its
+own sink ``xmb2s`` 30 mV at tt. Four times the fingers of ``xmp2`` take 70 mV off its
+gate-source voltage, a short 7.5 um ``xmb2c`` keeps its threshold with less drain voltage,
+the sink ``xmn4`` is twice as wide (400 um in 40 fingers) and its degeneration ``xrs`` half
+as long. At ss_cold ``vbp2`` is now 0.248 V, ``xmb2c`` keeps 60 mV beyond vdsat and
+``xmn3`` 69 mV, and ``xmp1`` keeps its 78 mV. The halved degeneration costs about 8 e of
+ENC at ss_hot. ``Mp2`` drawn as one row of 80 fingers failed DRC on metal 1, because the
+drawing procedures space fingers of 0.15 um length 5 nm closer than Magic's generator does,
+so it is drawn as four stacked rows of 20.

@@ -104,8 +104,8 @@ proc mos_params {model w l nf m guard} {
 }
 
 # Straps, gate bars and pins of a placed MOSFET (drain strap to the left, source strap
-# to the right). Narrow single fingers take their straps at mid height and lift the gate
-# on metal 1 above the outline.
+# to the right). Single fingers under 1 um take their straps at mid height and lift the
+# gate on metal 1 above the outline. At 1 um the two straps keep exactly the metal 2 spacing.
 proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
     lassign $nets source gate drain
     lassign $origin ox oy
@@ -114,8 +114,8 @@ proc mos_wiring {row model w l nf m nets origin outline {guard 0}} {
     set gy [gate_offset $model $w]
     set dy [row_pitch $model $w]
     set alternate [expr {$nf > 1 && $l < 0.26}]
-    set narrow [expr {$w < 1.5}]
-    if {$narrow && ($nf > 1 || $m > 1)} {error "$nets: narrow devices must be single fingers"}
+    set narrow [expr {$w < 1.0}]
+    if {$narrow && ($nf > 1 || $m > 1)} {error "$nets: devices under 1 um must be single fingers"}
     set xd [expr {$x1 - 0.75}]
     set xs [expr {$x2 + 0.75}]
     set xg $ox

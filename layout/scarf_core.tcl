@@ -5,8 +5,8 @@
 # separate copies, then its nets (MOSFET: source gate drain; resistor and capacitor: the
 # two ends, top plate first). A resistor's fingers are series segments of equal length l/n.
 # Fingers keep the schematic's width, since the kit's models shift with width, except the
-# 200 um output sink, which is folded into fingers of the bias tree's 10 um unit. A device
-# too wide for one row takes several table rows on the same nets.
+# output sink (400 um over 200 um), which is folded into fingers of the bias tree's 10 um
+# unit. A device too wide for one row takes several table rows on the same nets.
 # A name is the schematic device's without its leading x, and without its number too for a
 # set of copies (Rd for xrd1 to xrd4). Each placed cell is named row_name_copy, and
 # layout/core_netlist.py names the extracted devices after the cell that holds them, so a
@@ -23,11 +23,11 @@ set devices {
     cascode   Cbc    nfet  20   20    2   1  1  {vss vcascode vss}
     cascode   Csf    nfet  20   20    5   1  1  {vss vsink vss}
 
-    sink      Mn4    nfet  10   0.5   20  1  1  {sink vbnc_csa csa_out}
+    sink      Mn4    nfet  10   0.5   40  1  1  {sink vbnc_csa csa_out}
     sink      Mn3    nfet  10   1     20  1  1  {sink_bottom vsink sink}
     sink      Mnr    nfet  15   1     1   1  1  {sink_ref_bottom sink_ref sink_ref}
     sink      Mb1s   nfet  15   1     1   1  1  {vss vbn_csa bias1}
-    sink      Mb2c   nfet  15   0.5   1   1  1  {bias2s vbnc_csa bias2}
+    sink      Mb2c   nfet  7.5  0.15  1   1  1  {bias2s vbnc_csa bias2}
     sink      Mb2s   nfet  15   1     1   1  1  {vss vbn_csa bias2s}
     sink      Mcd    nfet  5    0.5   1   1  1  {shift cascode_feed cascode_feed}
     sink      Mpdc   nfet  10   0.5   1   1  1  {pbiass vbnc_pz pbias}
@@ -37,9 +37,9 @@ set devices {
     nwell     Mb1    pfet  5    0.5   1   1  1  {bias1_top bias1 bias1f}
     nwell     Msr    pfet  5    0.5   1   1  1  {sink_ref_top xcsa.vbp1 sink_ref}
     nwell     Mbc    pfet  5    0.5   1   1  1  {cascode_top xcsa.vbp1 cascode_feed}
-    nwell     Mp2    pfet  5    0.15  20  1  1  {xcsa.fold vbp2 csa_out}
-    nwell     Mb1k   pfet  7.5  0.15  1   1  1  {bias1f vbp2 bias1}
-    nwell     Mb2    pfet  0.42 0.15  1   1  1  {bias2_top bias2 bias2}
+    nwell     Mp2    pfet  5    0.15  20  4  1  {xcsa.fold vbp2 csa_out}
+    nwell     Mb1k   pfet  5    0.15  6   1  1  {bias1f vbp2 bias1}
+    nwell     Mb2    pfet  0.55 0.15  1   1  1  {bias2_top bias2 bias2}
     nwell     Mpd    pfet  20   1     1   1  1  {vdd pbias pbias}
     nwell     Mpv    pfet  0.8  1.5   1   1  1  {vdd pbias xpz.vref}
     nwell     Mpr    pfet  1.6  1     1   1  1  {vdd pbias vgate}
@@ -62,13 +62,13 @@ set devices {
     resistors R0     0p35  0.35 496   8   1  1  {mf_chain1 fb}
     resistors Rc     0p35  0.35 62    1   1  1  {copy_source csa_out}
     resistors Rm     0p35  0.35 45    1   1  1  {mf_source mf_chain1}
-    resistors Rs     5p73  5.73 7.5   1   1  1  {sink_bottom vss}
+    resistors Rs     5p73  5.73 3.75  1   1  1  {sink_bottom vss}
     resistors Rd     5p73  5.73 2.25  1   1  4  {vdd source_top}
     resistors Rdb1   0p35  0.35 6.1   1   1  1  {vdd bias1_top}
     resistors Rdb2   0p35  0.35 6.1   1   1  1  {vdd bias2_top}
     resistors Rdbc   0p35  0.35 6.1   1   1  1  {vdd cascode_top}
     resistors Rsrt   0p35  0.35 6.1   1   1  1  {vdd sink_ref_top}
-    resistors Rsr    0p35  0.35 6.1   1   1  1  {sink_ref_bottom vss}
+    resistors Rsr    0p35  0.35 3.05  1   1  1  {sink_ref_bottom vss}
 
     capacitor Cf     mim   11   11    1   1  4  {fb in}
     capacitor Cpz    mim   11   11    1   1  32 {csa_out sum}

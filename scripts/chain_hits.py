@@ -62,7 +62,8 @@ def windows(hits, times):
 
 def judge(hit, stop, last, first, end, times, out, triggers, baseline):
     # Count triggers and find the peak in the window
-    count = sum(1 for moment in triggers if hit.time <= moment and (moment < stop or last))
+    mine = [moment for moment in triggers if hit.time <= moment and (moment < stop or last)]
+    count = len(mine)
     peak = max(out[first:end]) - baseline
     expected = GAIN_V_PER_FC * hit.charge
     peak_error = (peak - expected) / expected
@@ -78,9 +79,11 @@ def judge(hit, stop, last, first, end, times, out, triggers, baseline):
     if abs(end_error) > BASELINE_TOLERANCE_V:
         reasons.append(f"end baseline {end_error * 1e3:+.3f} mV")
     verdict = f"bad ({', '.join(reasons)})" if reasons else "ok"
+    delay = f" after {(mine[0] - hit.time) * 1e9:.1f} ns" if mine else ""
     print(f"hit {hit.index} at {hit.time * 1e6:.3f} us, {hit.charge:g} fC on {hit.port}: "
-          f"{count} trigger{'' if count == 1 else 's'}, peak {peak * 1e3:.3f} mV, "
-          f"expected {expected * 1e3:.3f} mV, end baseline {end_error * 1e3:+.3f} mV, {verdict}")
+          f"{count} trigger{'' if count == 1 else 's'}{delay}, peak {peak * 1e3:.3f} mV "
+          f"({peak / GAIN_V_PER_FC:.2f} fC), expected {expected * 1e3:.3f} mV, "
+          f"end baseline {end_error * 1e3:+.3f} mV, {verdict}")
     return bool(reasons)
 
 

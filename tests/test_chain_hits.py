@@ -18,8 +18,8 @@ SHAPING = 80e-9
 RECORD = 13e-6
 HITS = ((1, 1e-6, 10, "in"), (2, 5e-6, 2, "inj"), (3, 9e-6, 50, "in"))
 HIT_LINE = re.compile(
-    r"^hit (\d+) .*: (\d+) triggers?, peak (\S+) mV, expected (\S+) mV, "
-    r"end baseline (\S+) mV, (ok|bad)", re.M)
+    r"^hit (\d+) .*: (\d+) triggers?(?: after (\S+) ns)?, peak (\S+) mV \((\S+) fC\), "
+    r"expected (\S+) mV, end baseline (\S+) mV, (ok|bad)", re.M)
 
 
 def progress(text):
@@ -97,8 +97,9 @@ class ChainHitsTest(unittest.TestCase):
         self.assertEqual(sorted(hits), [index for index, *_ in record.hits], result.stdout)
         self.assertEqual({index for index, fields in hits.items() if fields[-1] == "bad"}, set(bad),
                          result.stdout)
-        return {index: (int(fields[0]), *map(float, fields[1:4])) for index, fields in hits.items()}, \
-            result.stdout
+        return {index: (int(fields[0]), float(fields[2]), float(fields[4]), float(fields[5]),
+                        float(fields[1]) if fields[1] else None, float(fields[3]))
+                for index, fields in hits.items()}, result.stdout
 
     def expect_failure(self, arguments=None, signoff_dir=None):
         result = run_script(*([self.folder] if arguments is None else arguments), signoff_dir=signoff_dir)
@@ -112,11 +113,30 @@ class ChainHitsTest(unittest.TestCase):
         progress("clean record of three hits")
         hits, _ = self.judge(Record.clean(), 0)
         for index, _, charge, _ in HITS:
-            triggers, peak, expected, end_error = hits[index]
+            triggers, peak, expected, end_error, *_ = hits[index]
             self.assertEqual(triggers, 1)
             self.assertAlmostEqual(peak, 8 * charge, delta=0.01)
             self.assertAlmostEqual(expected, 8 * charge, delta=0.01)
             self.assertAlmostEqual(end_error, 0.0, delta=0.01)
+
+    def test_delay_and_charge(self):
+        progress("trigger delay and charge of each hit")
+        record = Record()
+        for (_, time, charge, _), delay in zip(HITS, (35e-9, 60e-9, 12e-9)):
+            record.pulse(time, amplitude(charge))
+            record.trigger(time + delay, time + 400e-9)
+        hits, _ = self.judge(record, 0)
+        for (index, _, charge, _), delay in zip(HITS, (35, 60, 12)):
+            self.assertAlmostEqual(hits[index][4], delay, delta=1.5)
+            self.assertAlmostEqual(hits[index][5], charge, delta=0.02 * charge)
+
+    def test_no_delay_without_trigger(self):
+        progress("no delay is given for a hit without a trigger")
+        record = Record.clean()
+        record.trigger(5e-6, 6e-6, level=0.0)
+        hits, _ = self.judge(record, 1, bad=[2])
+        self.assertIsNone(hits[2][4])
+        self.assertAlmostEqual(hits[1][4], 60.0, delta=1.0)
 
     def test_run_folder_from_environment(self):
         progress("run folder taken from SIGNOFF_DIR")
