@@ -77,10 +77,11 @@ xrfd src_fd vss vss sky130_fd_pr__res_high_po_0p69 l=15
 xrfm src_fm vss vss sky130_fd_pr__res_high_po_0p69 l=15
 
 * hysteresis
-* About 0.6 % more pull-up while triggered, 0.2 to 0.3 mV. The noisy long records of the model
-* show no double trigger without hysteresis, and every millivolt here delays the release of a
-* 10 fC hit by 12 ns.
-xoh hysteresis gate_ref src_decision vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About 1 % more pull-up while triggered, 0.3 mV. The noisy long records of the model show no
+* double trigger without hysteresis, and every millivolt here delays the release of a 10 fC
+* hit by 12 ns. The leg has its source on vdd, because on xob's resistor it took its current
+* from xob and left the hysteresis at zero or below in mismatch samples.
+xoh hysteresis gate_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw decision flip hysteresis vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage

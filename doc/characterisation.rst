@@ -11,8 +11,8 @@ These tables come from ``make characterise``, which runs ``scripts/characterise.
      - tt
      - ss_hot
    * - ENC at 20 pF (e rms)
-     - 863
-     - 927
+     - 870
+     - 935
    * - Leakage into in, last point inside 5 %
      - 300 nA
      - 300 nA
@@ -23,11 +23,11 @@ These tables come from ``make characterise``, which runs ``scripts/characterise.
      - 1.543
      - 1.756
    * - Undershoot after 100 fC, largest up to the limit into in (% of peak)
-     - 0.0135 at 300 nA
-     - 0.0239 at 300 nA
+     - 0.0139 at 300 nA
+     - 0.0357 at 300 nA
    * - Undershoot after 100 fC, largest up to the limit out of in (% of peak)
-     - 0.00217 at 1 nA
-     - 0.00299 at -1 nA
+     - 0.00275 at 1 nA
+     - 0.00639 at -1 nA
    * - Double pulse, least spacing for two triggers (ns)
      - 400
      - not run
@@ -35,7 +35,7 @@ These tables come from ``make characterise``, which runs ``scripts/characterise.
      - 400
      - not run
    * - Nonlinearity, 1 to 100 fC in 1 fC steps (% of 800 mV)
-     - 0.099
+     - 0.100
      - not run
 
 Detector capacitance
@@ -54,54 +54,54 @@ ENC comes from the ``noise`` bench (an estimate from ``.noise``), and gain and p
      - Peaking (ns) tt
      - Peaking (ns) ss_hot
    * - 0
-     - 477
-     - 515
-     - 10.600
-     - 9.998
-     - 56.1
-     - 65.3
+     - 479
+     - 518
+     - 10.685
+     - 10.049
+     - 55.7
+     - 65.0
    * - 5
-     - 574
-     - 618
-     - 9.754
-     - 9.295
-     - 63.2
-     - 73.8
+     - 577
+     - 623
+     - 9.844
+     - 9.348
+     - 62.8
+     - 73.5
    * - 10
-     - 671
-     - 722
-     - 9.048
-     - 8.694
-     - 69.3
-     - 81.2
+     - 676
+     - 728
+     - 9.139
+     - 8.750
+     - 68.9
+     - 80.9
    * - 15
-     - 767
-     - 825
-     - 8.448
-     - 8.176
-     - 74.7
-     - 87.7
+     - 773
+     - 832
+     - 8.539
+     - 8.232
+     - 74.3
+     - 87.4
    * - 20
-     - 863
-     - 927
-     - 7.931
-     - 7.723
-     - 79.5
-     - 93.5
+     - 870
+     - 935
+     - 8.022
+     - 7.780
+     - 79.1
+     - 93.3
    * - 25
-     - 958
-     - 1028
-     - 7.480
-     - 7.324
-     - 83.8
-     - 98.8
+     - 966
+     - 1038
+     - 7.571
+     - 7.380
+     - 83.4
+     - 98.6
    * - 30
-     - 1052
-     - 1128
-     - 7.083
-     - 6.968
-     - 87.8
-     - 103.7
+     - 1061
+     - 1139
+     - 7.173
+     - 7.024
+     - 87.4
+     - 103.5
 
 Leakage current
 ===============
@@ -122,22 +122,22 @@ The ``undershoot`` bench starts from an operating point with ``leak`` set by ``-
      - into in
      - 300 nA
      - 1000 nA
-     - 0.0135 at 300 nA
+     - 0.0139 at 300 nA
    * - tt
      - out of in
      - -10 nA
      - -30 nA
-     - 0.00217 at 1 nA
+     - 0.00275 at 1 nA
    * - ss_hot
      - into in
      - 300 nA
      - 1000 nA
-     - 0.0239 at 300 nA
+     - 0.0357 at 300 nA
    * - ss_hot
      - out of in
      - -10 nA
      - -30 nA
-     - 0.00299 at -1 nA
+     - 0.00639 at -1 nA
 
 The baseline of ``out`` (``baseline_mv`` of ``leakage_startup``) follows the leakage because Mf carries it. A straight line fitted over the points from one limit to the other gives 1.543 mV per nA at tt and 1.756 mV per nA at ss_hot. Set ``vth`` from the baseline that you measure with the detector connected. The baseline and undershoot of every point are in ``doc/characterisation_leakage.csv`` along with the table below.
 
@@ -154,145 +154,145 @@ The baseline of ``out`` (``baseline_mv`` of ``leakage_startup``) follows the lea
      - Spread of out (mV) ss_hot
      - Undershoot (%) ss_hot
    * - -1000
-     - 0.2607
-     - -99.67
-     - 0.0018
-     - 3.0342
-     - 0.2513
+     - 0.2559
      - -99.68
-     - 0.0035
-     - 3.3627
+     - 0.0015
+     - 3.0373
+     - 0.2484
+     - -99.68
+     - 0.0031
+     - 3.3711
    * - -300
-     - 2.0594
-     - -97.41
-     - 0.0011
-     - 1.4382
-     - 1.8333
-     - -97.63
-     - 0.002
-     - 1.632
+     - 2.0339
+     - -97.47
+     - 0.0008
+     - 1.4258
+     - 1.8194
+     - -97.67
+     - 0.0015
+     - 1.6179
    * - -100
-     - 7.2509
-     - -90.87
-     - 0.0062
-     - 0.55226
-     - 6.1983
-     - -91.99
-     - 0.0105
-     - 0.63159
+     - 7.1243
+     - -91.13
+     - 0.0064
+     - 0.54784
+     - 6.1414
+     - -92.12
+     - 0.0114
+     - 0.62589
    * - -30
-     - 88.837
-     - 11.84
-     - 0.0074
-     - 0.011832
-     - 37.237
-     - -51.87
-     - 0.3814
-     - 0.11129
+     - 94.657
+     - 17.80
+     - 0.0891
+     - 0.0086925
+     - 37.613
+     - -51.74
+     - 0.3664
+     - 0.1091
    * - -10
-     - 78.282
-     - -1.45
-     - 0.0175
-     - 0.0013974
-     - 76.373
+     - 79.212
+     - -1.42
+     - 0.0177
+     - 0.0022906
+     - 76.937
      - -1.28
-     - 0.0289
-     - 0.0017089
+     - 0.036
+     - 0.00342
    * - -3
-     - 78.409
-     - -1.29
-     - 0.0229
-     - 0.0018936
-     - 76.394
-     - -1.26
-     - 0.0565
-     - 0.0015478
+     - 79.327
+     - -1.28
+     - 0.0219
+     - 0.0025797
+     - 76.954
+     - -1.25
+     - 0.0578
+     - 0.0049448
    * - -1
-     - 79.062
-     - -0.47
-     - 0.0241
-     - 0.0019796
-     - 77.101
-     - -0.34
-     - 0.0597
-     - 0.00299
-   * - 0
-     - 79.262
+     - 80.001
+     - -0.44
+     - 0.023
+     - 0.0026515
+     - 77.759
      - -0.22
-     - 0.0247
-     - 0.0020163
-     - 77.327
-     - -0.05
-     - 0.0611
-     - 0.0013401
+     - 0.0605
+     - 0.0063874
+   * - 0
+     - 80.224
+     - -0.16
+     - 0.0235
+     - 0.0026505
+     - 77.877
+     - -0.07
+     - 0.0617
+     - 0.0020098
    * - 1
-     - 79.434
+     - 80.355
      - 0.00
-     - 0.025
-     - 0.0021656
-     - 77.367
+     - 0.0238
+     - 0.0027485
+     - 77.931
      - 0.00
-     - 0.0625
-     - 0.0013914
+     - 0.0629
+     - 0.0020347
    * - 10
-     - 79.564
-     - 0.16
-     - 0.0281
-     - 0.0028483
-     - 77.409
+     - 80.463
+     - 0.13
+     - 0.0267
+     - 0.0033004
+     - 77.967
      - 0.05
-     - 0.0703
-     - 0.0018021
+     - 0.0698
+     - 0.0022759
    * - 30
-     - 79.82
-     - 0.49
-     - 0.0335
-     - 0.0039834
-     - 77.524
-     - 0.20
-     - 0.0827
-     - 0.0025699
+     - 80.701
+     - 0.43
+     - 0.0318
+     - 0.0042135
+     - 78.08
+     - 0.19
+     - 0.0815
+     - 0.0028595
    * - 50
-     - 80.041
-     - 0.76
-     - 0.0376
-     - 0.0047916
-     - 77.635
-     - 0.35
-     - 0.0916
-     - 0.0031688
+     - 80.908
+     - 0.69
+     - 0.0357
+     - 0.0048292
+     - 78.191
+     - 0.33
+     - 0.0902
+     - 0.0032997
    * - 100
-     - 80.451
-     - 1.28
-     - 0.0439
-     - 0.0060672
-     - 77.83
-     - 0.60
-     - 0.1052
-     - 0.0043927
+     - 81.292
+     - 1.17
+     - 0.0419
+     - 0.0058243
+     - 78.193
+     - 0.34
+     - 0.1036
+     - 0.0043488
    * - 300
-     - 80.646
-     - 1.53
-     - 0.052
-     - 0.013472
-     - 73.538
-     - -4.95
-     - 0.1227
-     - 0.023926
+     - 81.603
+     - 1.55
+     - 0.0497
+     - 0.013936
+     - 76.177
+     - -2.25
+     - 0.1199
+     - 0.035685
    * - 1000
-     - 0.008
-     - -99.99
-     - 0.04
-     - 0
      - 0.007
      - -99.99
-     - 0.064
+     - 0.03
+     - 0
+     - 0.005
+     - -99.99
+     - 0.05
      - 0
 
 Double-pulse resolution
 =======================
 
-The ``double_pulse`` bench sends two 10 fC hits ``spacing`` apart at tt, with the threshold 8 mV over the baseline. The error compares the second peak over the baseline with a single hit in the same run (79.31 mV). Triggers counts the rising edges of ``trig``. The data is in ``doc/characterisation_double_pulse.csv``.
+The ``double_pulse`` bench sends two 10 fC hits ``spacing`` apart at tt, with the threshold 8 mV over the baseline. The error compares the second peak over the baseline with a single hit in the same run (80.22 mV). Triggers counts the rising edges of ``trig``. The data is in ``doc/characterisation_double_pulse.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -303,32 +303,32 @@ The ``double_pulse`` bench sends two 10 fC hits ``spacing`` apart at tt, with th
      - Error (%)
    * - 100
      - 1
-     - 127.87
-     - +61.23
+     - 129.07
+     - +60.89
    * - 150
      - 1
-     - 108.36
-     - +36.63
+     - 109.30
+     - +36.25
    * - 200
      - 1
-     - 95.40
-     - +20.29
+     - 96.23
+     - +19.95
    * - 300
      - 1
-     - 83.85
-     - +5.73
+     - 84.65
+     - +5.51
    * - 400
      - 2
-     - 80.61
-     - +1.64
+     - 81.42
+     - +1.49
    * - 600
      - 2
-     - 79.57
-     - +0.33
+     - 80.42
+     - +0.24
    * - 1000
      - 2
-     - 79.47
-     - +0.20
+     - 80.33
+     - +0.13
 
 .. list-table::
    :header-rows: 1
@@ -356,20 +356,20 @@ The ``pulse`` bench runs at every charge from 1 to 100 fC in 1 fC steps at tt, a
      - Worst at (fC)
      - Nonlinearity (%)
    * - least squares with intercept
-     - 7.9747
-     - -0.842
+     - 8.0585
+     - -0.794
      - 100
-     - 0.099
+     - 0.100
    * - through the origin
-     - 7.9621
+     - 8.0467
      - +0.000
      - 100
-     - 0.151
+     - 0.149
 
 ENC by device
 =============
 
-This is the per-device output of ``scripts/noise_breakdown.py`` for the plain ``noise`` run at ss_hot with 20 pF, whose total is 926.9 e rms. ``make layout`` names each device of the extracted core after the schematic device that it stands for, with its block in front (``xcore.xcsa_xm1`` is ``xm1`` in ``xcsa``). The segments of a series resistor are numbered along it (``xcsa_xrb1_1`` to ``xcsa_xrb1_40``), and copies merged into one device carry the name that they share (``xpz_xmpz``). ``signoff`` extracts ``xbias``, ``xdisc`` from its own layout and renumbers the devices, so those rows name the block only. The data is in ``doc/characterisation_enc_devices.csv``.
+This is the per-device output of ``scripts/noise_breakdown.py`` for the plain ``noise`` run at ss_hot with 20 pF, whose total is 935.4 e rms. ``make layout`` names each device of the extracted core after the schematic device that it stands for, with its block in front (``xcore.xcsa_xm1`` is ``xm1`` in ``xcsa``). The segments of a series resistor are numbered along it (``xcsa_xrb1_1`` to ``xcsa_xrb1_40``), and copies merged into one device carry the name that they share (``xpz_xmpz``). ``signoff`` extracts ``xbias``, ``xdisc`` from its own layout and renumbers the devices, so those rows name the block only. The data is in ``doc/characterisation_enc_devices.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -379,69 +379,69 @@ This is the per-device output of ``scripts/noise_breakdown.py`` for the plain ``
      - Thermal (e rms)
      - 1/f (e rms)
    * - xcore.xcsa_xm1
-     - 765.9
-     - 620.7
-     - 448.6
+     - 767.7
+     - 622.8
+     - 448.9
    * - xshaper.xms1
-     - 272.2
-     - 252.9
-     - 100.7
+     - 269.4
+     - 250.2
+     - 100.0
    * - xcore.xcsa_xmp1
-     - 186.9
-     - 177.2
-     - 59.2
+     - 188.4
+     - 178.5
+     - 60.0
    * - xcore.xpz_xmf
-     - 137.8
-     - 137.8
+     - 137.9
+     - 137.9
      - 0.4
+   * - xcore.xcsa_xmn3
+     - 128.1
+     - 110.1
+     - 65.4
    * - xcore.xcsa_xrd1
-     - 97.8
-     - 97.8
+     - 98.4
+     - 98.4
      - 0.0
    * - xcore.xcsa_xrd2
-     - 97.8
-     - 97.8
+     - 98.4
+     - 98.4
      - 0.0
    * - xcore.xcsa_xrd3
-     - 97.8
-     - 97.8
+     - 98.4
+     - 98.4
      - 0.0
    * - xcore.xcsa_xrd4
-     - 97.8
-     - 97.8
-     - 0.0
-   * - xshaper.xmpm
-     - 89.8
-     - 88.6
-     - 14.6
-   * - xshaper.xmpd
-     - 87.4
-     - 86.2
-     - 14.6
-   * - xshaper.xrpm
-     - 87.0
-     - 87.0
+     - 98.4
+     - 98.4
      - 0.0
    * - xcore.xcsa_xrs
-     - 86.7
-     - 86.7
+     - 95.6
+     - 95.6
+     - 0.0
+   * - xshaper.xmpm
+     - 88.8
+     - 87.6
+     - 14.5
+   * - xshaper.xmpd
+     - 86.5
+     - 85.3
+     - 14.5
+   * - xshaper.xrpm
+     - 86.1
+     - 86.1
      - 0.0
    * - xshaper.xrpd
-     - 85.6
-     - 85.6
+     - 84.7
+     - 84.7
      - 0.0
    * - xshaper.xrs2
-     - 78.7
-     - 78.7
+     - 78.2
+     - 78.2
      - 0.0
-   * - xcore.xcsa_xmn3
-     - 73.4
-     - 65.9
-     - 32.2
-   * - others (280 devices)
-     - 238.1
-     - 218.7
-     - 93.0
+   * - others (424 devices)
+     - 241.4
+     - 222.6
+     - 92.1
 
 Plots
 =====

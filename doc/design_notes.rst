@@ -778,8 +778,12 @@ current (``xpr`` 1/1.2) with the clamp source at 3 um: the 2 fC trigger at ss_ho
 ``walk`` at ss_hot, ``disc_trip`` with 30 samples and ``chain`` with the first 19 samples of
 ``sweeps/mismatch.toml``, all on the extracted discriminator. The fix is a smaller idle gap, a clamp that holds ``sense`` a set
 step under ``reference`` rather than one threshold voltage under ``vdd``. It needs a new
-clamp circuit in the discriminator and its drawing, and is left open with this result
-recorded in ``doc/mismatch.rst`` and in ``signoff/pending``.
+clamp circuit in the discriminator and its drawing, and was left open with this result.
+
+The discriminator of the next section replaced this one. In 30 samples of ``make mismatch``
+every hit of ``chain`` gives one trigger, the 2 fC hit after 53 to 75 ns, with the threshold
+set 1 fC over each sample's baseline at the pin. Its own trip spread is a listed miss of the
+sweep, described at the end of that section.
 
 
 Discriminator with a threshold input that draws no current
@@ -835,7 +839,7 @@ wiring puts 36 fF on ``decision``, 38 fF on each load node and 10 fF on ``flip``
 has 4 uA, the first inverter switches near 0.6 V, and the 50 fF capacitors that had set the
 load nodes' poles are gone, since the wiring does it. The clamp on ``decision`` then takes a
 quarter of the load current at the trip, and the compensating current ``xpc`` returns part
-of it, which leaves the trip 1.3 to 1.9 mV over ``vth`` on the drawn block. Each millivolt of
+of it, which leaves the trip 1.2 to 1.8 mV over ``vth`` on the drawn block. Each millivolt of
 that offset brings the release 12 ns earlier and the 2 fC trigger about 4 ns later, and the
 values that were run are:
 
@@ -859,22 +863,36 @@ values that were run are:
      - +1.8 to +2.4 mV
      - 7.6 to 18.6 ns
      - 57 to 80 ns
-   * - w 1, l 1.5 (drawn, kept)
+   * - w 1, l 1.5 (drawn, kept, before the hysteresis fix below)
      - +1.3 to +1.9 mV
      - 11.6 to 23.8 ns
      - 55 to 76 ns
+   * - w 1, l 1.5 with the hysteresis fix (drawn, run I)
+     - +1.2 to +1.8 mV
+     - 13.5 to 27.0 ns
+     - 56 to 76 ns
 
-The hysteresis is a 0.6 % larger pull-up on ``decision`` while ``trig`` is high, 0.12 to
-0.26 mV. The model's noisy records of run H gave no double trigger without hysteresis, and
-each millivolt of it delays the release of a 10 fC hit by 12 ns, because ``out`` falls back
-through the threshold at only 0.084 to 0.112 mV/ns.
+The hysteresis is a 1 % larger pull-up on ``decision`` while ``trig`` is high, 0.23 to
+0.28 mV on the drawn block. The model's noisy records of run H gave no double trigger
+without hysteresis, and each millivolt of it delays the release of a 10 fC hit by 12 ns,
+because ``out`` falls back through the threshold at only 0.084 to 0.112 mV/ns. Its leg first
+shared the degeneration resistor of ``xob``, so switching it on raised the drop on that
+resistor and took most of its current back from ``xob``. The drawn block showed 0.06 to
+0.10 mV, and 30 mismatch samples of ``disc_trip`` ranged from -0.05 to +0.15 mV, with the
+release point above the trip point in some. The leg now has its own source on ``vdd``. The
+same 30 samples then give 0.05 to 0.36 mV, and ``trig_release`` at ss_cold rose from 23.8 to
+27.0 ns (``signoff sim`` on the drawn block).
 
-The time walk from 2 to 100 fC stays at 36 to 49 ns against the 35 ns stretch goal. The
-100 fC trigger takes 15 to 25 ns, of which about 5 ns pass before ``out`` reaches the
-threshold and the rest in the common-gate stage's load nodes and ``decision``, and the 2 fC
-trigger needs 20 to 30 ns more at a few millivolts of overdrive. The pulse itself accounts
-for about 27 ns of walk, so the discriminator adds 9 to 22 ns against the 7 ns that the goal
-leaves it.
+The time walk from 2 to 100 fC is 36 to 49 ns against the 35 ns stretch goal (run I). The
+100 fC trigger takes 19 to 27 ns, of which about 5 ns pass before ``out`` reaches the
+threshold and the rest in the wiring of the common-gate stage's load nodes, ``decision`` and
+``flip``. The 2 fC trigger takes 56 to 76 ns, about 30 ns to reach the threshold plus its
+own 1.2 to 1.8 mV of trip offset, and then 20 to 35 ns at a few millivolts of overdrive. The
+pulse itself accounts for about 27 ns of walk, so the discriminator adds 9 to 22 ns against
+the 7 ns that the goal leaves it. The offset that shortens the release lengthens the walk,
+and on this drawing a walk inside 35 ns and a release inside 30 ns at ss_cold were not found
+together: with the offset near zero the walk was 30 to 35 ns and the release 29 to 55 ns
+(schematic with estimated wiring).
 
 CSA bias legs at ss_cold
 ------------------------
@@ -892,3 +910,30 @@ as long. At ss_cold ``vbp2`` is now 0.248 V, ``xmb2c`` keeps 60 mV beyond vdsat 
 ENC at ss_hot. ``Mp2`` drawn as one row of 80 fingers failed DRC on metal 1, because the
 drawing procedures space fingers of 0.15 um length 5 nm closer than Magic's generator does,
 so it is drawn as four stacked rows of 20.
+
+Trip spread of the discriminator under mismatch
+-----------------------------------------------
+
+``make mismatch`` judges 30 samples of ``disc_trip`` against two goals of this project: the
+trip within 3 mV of the threshold source in every sample, and a sigma of at most 1.6 mV, so
+that five sigma fit between the threshold and both the baseline and a 2 fC peak. On this
+version the trip lies -1.4 to +4.9 mV from the source with a sigma of 1.63 mV, and three
+samples exceed 3 mV. The nominal trip lies 1.2 to 1.8 mV over the source, an offset kept for
+the release of ``trig``, so the per-sample goal fails wherever a sample's own offset adds
+more than about 1.4 mV. Four attempts are recorded:
+
+1. PMOS loads and outputs of 1 x 0.5 um units without degeneration: 3.7 mV of sigma
+   (schematic, 30 samples).
+2. Units of 1 x 2 um with 0.15 V of degeneration and an 8 x 16 um servo mirror (this
+   version): an estimate of 1.44 mV from the devices' sensitivities, and 1.21, 1.53 and
+   1.63 mV in three sets of 30 samples that draw different values. Thirty samples give the
+   sigma only within about 13 %.
+3. The trip centred on the threshold with a larger compensating current (``xpc`` 1 x 1 um):
+   -0.6 to -1.5 mV of nominal trip, but ``trig_release`` rose to 29 to 55 ns against its
+   30 ns row (schematic with estimated wiring). Not kept.
+4. ``xm1`` and ``xm2`` at twice their area: an estimate of 1.27 mV, but the release grew by
+   4 ns, which takes the drawn block past 30 ns at ss_cold. Not kept.
+
+The two goals stay listed in ``signoff/pending`` as ``mismatch_disc_trip``. The specification's
+own offset row, the baseline and discriminator offset together, is 0.31 fC sigma against
+1 fC (run I).

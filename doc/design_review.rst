@@ -181,11 +181,11 @@ Found in design
        one. The first stage must move ``sense`` about 0.38 V from its idle clamp level with a
        few millivolts of overdrive, over 10 fF of drawn wiring.
      - minor (a 2 fC hit is 1 fC over the threshold, about two sigma of the offset row)
-     - Open. The input pair runs at twice its first current, which brought the nominal 2 fC
-       trigger under 87 ns at every corner, but not the slow mismatch samples. A clamp that
-       holds ``sense`` a set step under ``reference`` is the fix. A wider clamp device and
-       a pair at three times its first current were tried and not kept (design notes).
-     - ``make mismatch`` (``doc/mismatch.rst``), listed in ``signoff/pending``
+     - Closed by entry U8. The discriminator was redesigned: its first stage's nodes move
+       by tens of millivolts, and its decision node is clamped near its switching point. In
+       30 mismatch samples every hit of ``chain`` gives one trigger, the 2 fC hit after 53
+       to 75 ns, with the threshold set at the pin.
+     - ``make mismatch`` (``doc/mismatch.rst``)
 
 Review of the first channel
 ---------------------------
@@ -368,3 +368,102 @@ unless the design notes are named.
        limit (``doc/crossings.rst``).
      - row ``peaking``; ``make crossings``
 
+
+Review of the channel with feedback for both signs
+--------------------------------------------------
+
+The channel of run H was run at its four corners and six crossings on cases that no row
+held (leakage from 30 nA out of ``in`` to 300 nA into it, 100 fC with 100 nA into ``in``,
+-1 pC), and 30 mismatch samples of ``chain`` were run with the threshold set at the pin. The
+plan for the drawn channel and the array was then reviewed with those figures. Entries U1,
+U4 and U7 concern the drawn channel and the array, which are not built yet. Figures in the
+Fix column come from run I of the README (drawn core, discriminator and bias tree from their
+extractions, schematic shaper) and from the sweeps of this version, unless the design notes
+are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The coupling allowances of the plan use the whole 4 mV crosstalk budget alone:
+       0.6 fF from a neighbour's ``inj`` puts 0.6 fC on ``in``, 5 fF to ``sum`` gives
+       0.63 fC, two neighbours double both, and a neighbour's ``trig`` has no allowance.
+     - serious
+     - Open, for the array: at most about 0.1 fF from another channel's ``inj`` or ``out``
+       to ``in``, 0.05 fF from its ``trig`` and 1 fF to ``sum``, read from the extracted
+       array.
+     - the locked rows ``crosstalk_excursion`` and ``crosstalk_triggers``, once the array
+       is built (``array_four_channel`` in ``signoff/pending``)
+   * - U2
+     - ``vth`` was the source of one side of the common-gate pair, so 2.8 to 3.9 uA came out
+       of the pin. Behind the benches' 1 kohm the threshold sat 10.8 to 11.9 mV over the
+       baseline instead of 8 mV, and a 10 kohm threshold DAC would move it by 30 to 40 mV.
+     - serious
+     - ``vth`` drives only gates. A slow servo copies it onto ``reference``, which carries
+       the pair's current, within 0.5 mV at every corner. The pin draws under 2 fA in
+       simulation, the fixture drives it through 10 kohm, and every threshold bench prints
+       the pin against its source (under 1 uV).
+     - project row ``vth_current`` at every corner, row ``disc_trip_point`` judged against
+       the source behind 10 kohm, the planted fault ``gate_bias_on_vth_pin``
+   * - U3
+     - ``trig`` fell through a 1 uA sink, so with 0.3 pF of route it stayed high 630 to
+       730 ns after a 10 fC hit that was over the threshold for 260 to 360 ns.
+     - serious
+     - A clamped decision node and three inverters drive ``trig``. With 1 pF on it, ``trig``
+       falls through half the supply 11.6 to 23.8 ns after ``out`` falls back through the
+       threshold, and its edges take 3 to 6 ns (fall) and 5 to 9 ns (rise) from 10 to
+       90 %. The fixture loads ``trig`` with 0.5 pF and the kit inverter.
+     - project row ``trig_release`` at every corner; ``chain`` with 0.5 pF on ``trig`` at
+       every corner
+   * - U4
+     - signoff extracts a drawn cell finger by finger unless its configuration names an
+       extracted netlist, and ``chain`` then takes about 18 times as long as on the
+       project's merged extraction, which would take the drawn channel's CI past 30 minutes.
+     - serious
+     - Open, for the drawn channel and the array. The discriminator is extracted by
+       signoff finger by finger, and its 59 devices added about 21 CPU minutes to
+       ``signoff/scarf.toml`` (CI time in the README).
+     - CI time in the README
+   * - U5
+     - With 100 nA into ``in`` the baseline rises by 150 to 160 mV, and a 100 fC peak at
+       ss_cold nearly reaches the output stage's limit.
+     - minor (the specification asks for 1 nA)
+     - None needed. The transient stays linear within 0.14 %, and the datasheet gives the
+       range.
+     - the datasheet's leakage section
+   * - U6
+     - Three CSA bias legs have little room at ss_cold: ``vbp2`` sits 0.175 V above ``vss``
+       where its comment said 0.3 V, the cascode ``xmb2c`` has 25 mV across it, and the
+       sink ``xmn3`` 78 mV against a vdsat of 82 mV.
+     - minor
+     - ``xmp2`` has four times its fingers, ``xmb2c`` is short and narrow, the sink ``xmn4``
+       is twice as wide and its degeneration half as long. At ss_cold ``vbp2`` is 0.248 V,
+       ``xmb2c`` keeps 60 mV beyond vdsat and ``xmn3`` 69 mV, at 8 e of ENC (design notes).
+     - ``make crossings``; operating points in the design notes
+   * - U7
+     - A shared reference leg that hands gate voltages to four channels leaves the far
+       channel's mirrors about 5 % low on the ``vss`` drop along a 20 um rail.
+     - minor
+     - Open, for the array: the reference leg hands each channel a current, which the
+       channel's own branches turn into its gate voltages.
+     - project row ``array_gain_spread``, once the array is built
+   * - U8
+     - With the threshold set at the pin, 2 of 30 mismatch samples of ``chain`` at tt were
+       bad, one of them firing on the 2 fC hit and never releasing, because the release
+       point (threshold less 4.1 to 5.3 mV of hysteresis) lay only 1.75 trip sigmas over
+       the baseline.
+     - serious
+     - The common-gate pair's current no longer depends on the baseline, and the trip
+       spread comes from devices sized against the kit's mismatch of both NMOS and PMOS,
+       with degenerated PMOS loads. The hysteresis is 0.23 to 0.28 mV on the drawn block,
+       and the trip lies 1.2 to 1.8 mV over ``vth``. In 30 mismatch samples every hit of
+       ``chain`` gives one trigger and releases, the 2 fC hit after 53 to 75 ns, and the
+       trip sigma is 1.63 mV, so the release point lies 5.7 sigma over the baseline and the
+       trip 3.6 sigma under a 2 fC peak. Three samples trip more than 3 mV over the source.
+     - ``make mismatch`` on ``chain`` and ``disc_trip`` (``doc/mismatch.rst``)

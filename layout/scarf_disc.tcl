@@ -20,7 +20,7 @@ set devices {
 
     output xoa  pfet 1    2    20 {src_fold gate_out fold}
     output xob  pfet 1    2    20 {src_decision gate_ref decision}
-    output xoh  pfet 1    8    1  {src_decision gate_ref hysteresis}
+    output xoh  pfet 0.5  16   1  {vdd gate_ref hysteresis}
     output xsw  pfet 0.42 0.15 1  {hysteresis flip decision}
     output xpl  pfet 8    1    1  {vdd pbias flip}
     output xpc  pfet 1    1.5  1  {vdd pbias decision}

@@ -11,7 +11,8 @@ import scarf_measure as measure
 from scarf_measure import MeasureError
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
-SAMPLE = re.compile(r"^(?P<corner>\S+)(?: (?P<setting>[^ ]+=\S+))?(?: sample (?P<sample>\d+))?$")
+SAMPLE = re.compile(r"^(?P<corner>[^\s,]+)(?: (?P<setting>[^ ]+=\S+))?(?: sample (?P<sample>\d+))?"
+                    r"(?:, (?P<statistic>sigma|mean|3sigma|sigma/mean) of (?P<samples>\d+) samples)?$")
 
 
 def read_limits(path):

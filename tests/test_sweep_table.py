@@ -104,6 +104,23 @@ class SweepTableTest(unittest.TestCase):
         self.assertIn("make crossings", self.output.read_text())
         self.assertIn("Every run simulates\nthe extracted core.", self.output.read_text())
 
+    def test_statistic_over_samples(self):
+        progress("a sigma over samples is judged as one value, met and missed")
+        config = self.folder / "sigma.toml"
+        config.write_text(CONFIG + '\n[[spec]]\nname = "trip_sigma"\nfigure = "disc_trip.trip_error_mv"\n'
+                          'max = 1.6\nsamples = 30\nstatistic = "sigma"\n')
+        for value, status in ((1.2, "met"), (1.9, "missed in 1 (tt, sigma of 30 samples)")):
+            self.values.write_text(HEADER + f'trip_sigma,"tt, sigma of 30 samples",{value},mV,schematic\n')
+            result = script_runner.run_script(
+                SCRIPT, config, self.values, "--title", "Mismatch", "--command", "make mismatch",
+                "--output", self.output, "--netlist", "the extracted core")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            cells = [cell.strip() for cell in
+                     self.output.read_text().split("   * - ")[2].split("\n     - ")]
+            self.assertEqual(cells[:2], ["trip_sigma", "tt"])
+            self.assertEqual(cells[8], status)
+        self.expect_failure(HEADER + 'undershoot,"tt, sigma of many samples",0.1,% of peak,schematic\n')
+
     def test_missing_values_fail(self):
         progress("a missing values file fails")
         result = script_runner.run_script(
