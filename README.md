@@ -177,12 +177,12 @@ everything that failed is on the pending list.
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
-fac5964 with 8 cores and an empty `HOME` it took 7 min 22 s of wall time and 34 min 21 s of
-CPU time (user 33 min 23 s, sys 58 s), ended on `120 passed, 0 failed`, and its `values.csv`
-equalled run H's but for the fifth digit of the offset. A second clean-clone run, of
-8aa5df2 on a machine shared with one other simulation, took 8 min 60 s and 38 min 27 s of
-CPU time with the same result. Later commits changed only documents and the reason text of
-one pending row.
+ed1ab32 with 8 cores and an empty `HOME` it took 10 min 0 s of wall time and 53 min 14 s of
+CPU time (user 52 min 0 s, sys 1 min 14 s), ended on `123 passed, 0 failed` with every
+configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the fourth
+digit of three figures (the offset sigma and two leakage figures at ff_cold). The
+discriminator is extracted by `signoff` finger by finger, and its 59 devices take about
+half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only documents.
 
 ## Ports of `scarf_channel`
 
