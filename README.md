@@ -179,8 +179,9 @@ everything that failed is on the pending list.
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
 ed1ab32 with 8 cores and an empty `HOME` it took 10 min 0 s of wall time and 53 min 14 s of
 CPU time (user 52 min 0 s, sys 1 min 14 s), ended on `123 passed, 0 failed` with every
-configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the fourth
-digit of three figures (the offset sigma and two leakage figures at ff_cold). The
+configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the offset
+sigma in its fourth digit, the two `leakage_out` figures at ff_cold in their third, and the
+`vth_current` figures, which are numerical noise of 0.1 to 1.5 fA. The
 discriminator is extracted by `signoff` finger by finger, and its 59 devices take about
 half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only documents.
 
