@@ -12,7 +12,7 @@ xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * carries the common-gate pair's current. The pair runs near vss at the baseline, so its
 * tail mostly sits in triode and each side carries about 0.1 to 0.5 uA.
 xst servo_common vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 100 um2 a side for 0.3 mV of offset from the pair
+* 100 um2 a side, about 0.7 mV of trip sigma from the pair's four halves together
 xsv1 servo_da vth servo_common vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsr1 servo_db reference servo_common vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsr2 servo_db reference servo_common vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -48,7 +48,7 @@ xmb gate_bias gate_bias reference vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 mult=5
 xcg gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 
 * common-gate pair
-* each side 5 uA, 40 um2 for 0.6 mV of offset
+* each side 5 uA, 40 um2, about 0.6 mV of trip sigma from each
 xm1 load_out gate_bias out vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 load_ref gate_bias reference vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -77,7 +77,7 @@ xrfd src_fd vss vss sky130_fd_pr__res_high_po_0p69 l=15
 xrfm src_fm vss vss sky130_fd_pr__res_high_po_0p69 l=15
 
 * hysteresis
-* About 1 % more pull-up while triggered, 0.3 mV. The noisy long records of the model show no
+* About 1 % more pull-up while triggered, 0.23 to 0.28 mV on the drawn block. The noisy long records of the model show no
 * double trigger without hysteresis, and every millivolt here delays the release of a 10 fC
 * hit by 12 ns. The leg has its source on vdd, because on xob's resistor it took its current
 * from xob and left the hysteresis at zero or below in mismatch samples.
@@ -87,8 +87,8 @@ xsw decision flip hysteresis vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 * second stage
 * The diode clamps decision a little above the point where xcs sinks the load current, so the
 * release starts from there and not from the rail. xcs is four clamps, so at the trip the clamp
-* takes a quarter of the load's 4 uA. xpc returns a quarter of that, which leaves the trip about
-* 1 mV over vth. That offset is kept, because each millivolt of it brings the release of a
+* takes a quarter of the load's 4 uA. xpc returns part of that, which leaves the trip 1.2 to
+* 1.8 mV over vth on the drawn block. That offset is kept, because each millivolt of it brings the release of a
 * 10 fC hit 12 ns earlier and the trigger of a 2 fC hit about 4 ns later.
 xcl decision decision vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs cascode decision vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
