@@ -177,8 +177,9 @@ everything that failed is on the pending list.
 | `make plots` | draws the datasheet figures in `doc/*.png` from those tables, from the pulse shapes in `build/characterise/` and from the `values.csv` of the last `signoff run signoff/scarf.toml` (needs matplotlib) |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
-ed1ab32 with 8 cores and an empty `HOME` it took 10 min 0 s of wall time and 53 min 14 s of
-CPU time (user 52 min 0 s, sys 1 min 14 s), ended on `123 passed, 0 failed` with every
+a7731ff with 8 cores and an empty `HOME` it took 10 min 16 s of wall time and 54 min 55 s of
+CPU time (user 53 min 39 s, sys 1 min 16 s), and a clean clone of ed1ab32, whose circuit is
+the same, 10 min 0 s and 53 min 14 s. The run of ed1ab32 ended on `123 passed, 0 failed` with every
 configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the offset
 sigma in its fourth digit, the two `leakage_out` figures at ff_cold in their third, and the
 `vth_current` figures, which are numerical noise of 0.1 to 1.5 fA. The
