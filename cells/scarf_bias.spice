@@ -9,7 +9,7 @@ xbranches vbn iref vbn_csa vbnc_csa vbn_pz vbnc_pz vbn_shaper vbnc_shaper vbn_di
 * reference leg
 .subckt scarf_bias_ref iref vbn vss
 * The cascode gate sits at the iref pin, one xshift drop above vbn, which holds the mirror drain near 0.2 V without a second leg.
-* The iref pin rests at 0.86 to 0.93 V, which the source feeding it must allow.
+* The iref pin rests at 0.86 to 0.93 V at the four sign-off corners and lower at ff, 85 C, which the source feeding it must allow.
 * 20 kohm puts the mirror drain at 0.15 to 0.21 V over the corners
 xshift iref vbn vss sky130_fd_pr__res_high_po_0p35 l=20
 * block cascode size keeps both mirror drains equal

@@ -11,7 +11,8 @@ copy biased from one reference current.
 * ENC 870 e rms at tt and 935 e rms at ss, 85 C with 20 pF
 * Linear within 0.12 % of 800 mV from 1 to 100 fC, and within 0.10 % in 1 fC steps at tt
 * Pole-zero cancellation by eight matched copies of the MOS feedback resistor, with an
-  undershoot under 0.02 % of the peak for leakage from 10 nA out of ``in`` to 100 nA into it
+  undershoot under 0.02 % of the peak for leakage from 10 nA out of ``in`` to 100 nA into it;
+  the self-trigger holds with 1 nA into ``in`` only
 * Self-trigger on a threshold input that draws no current, trigger delay under 77 ns for
   2 fC, and an output that drives 1 pF of route
 * 5.2 mW from 1.8 V, drawn core, discriminator and bias tree 0.22 mm\ :sup:`2`
@@ -80,15 +81,19 @@ Ports
      - test charge through Ctest
    * - ``iref``
      - input
-     - 10 uA into the pin, which rests at 0.86 to 0.93 V over the corners
+     - 10 uA into the pin, which rests at 0.86 to 0.93 V at the four corners and lower at
+       ff and 85 C
      - reference current
    * - ``vth``
      - input
-     - baseline plus threshold, from a source of up to 10 kohm
+     - baseline plus a threshold of 1 fC as characterised (a few tens of fC fail), from a
+       source of up to 10 kohm
      - discriminator threshold, on gates only
    * - ``out``
      - output
-     - baseline 0.38 to 0.49 V with 1 nA of leakage, +0.8 V at 100 fC
+     - baseline 0.38 to 0.49 V with 1 nA of leakage, 0.56 mV lower for each degree warmer
+       (some 14 degrees use up a 1 fC threshold, so ``vth`` is set again when the
+       temperature moves), +0.8 V at 100 fC
      - shaped pulse, into at most 2 pF
    * - ``trig``
      - output
@@ -102,25 +107,33 @@ is unchanged.
 Connecting SCARF
 ----------------
 
-Feed ``iref`` with 10 uA from a current source that stays in compliance down to 0.85 V. The
+Feed ``iref`` with 10 uA from a current source that stays in compliance below the pin's
+level, which is lower at ff and 85 C than the 0.86 to 0.93 V of the four corners. The
 channel draws its bias from it and from ``vdd`` alone, and is settled within 121 us of power
 up at -40 C and 1.62 V (row ``startup``, run I).
 
 Connect the detector directly to ``in``. The channel is characterised at 20 pF with 1 nA of
-leakage into ``in``, and the tables below give gain, peaking and ENC from 0 to 30 pF. Keep
-the leakage between 10 nA out of ``in`` and 300 nA into it (see the leakage section below).
+leakage into ``in``, and the tables below give gain, peaking and ENC from 0 to 30 pF. The
+gain and the undershoot hold for leakage from 10 nA out of ``in`` to 300 nA into it, but the
+self-trigger holds with 1 nA into ``in`` only (see the leakage section below).
 
-Set ``vth`` at the baseline of ``out`` plus the threshold charge times the gain. The pin
-drives only gates. Its DC current is under 2 fA in simulation at every corner (project row
-``vth_current``, run I), so a threshold DAC of 10 kohm, which every bench uses, moves the
-threshold by under 1 uV. The
-baseline is not trimmed, lies between 0.38 and 0.49 V over the corners and crossings with
-1 nA of leakage, and moves with the leakage, so read it from ``out`` with no hits and the
-detector connected. A threshold of 1 fC is 8 mV over the baseline. The discriminator trips
-1.2 to 1.8 mV over ``vth`` on a slow ramp (row ``disc_trip_point``, run I), with a spread of
-1.6 mV sigma between channels (30 mismatch samples of ``disc_trip``, ``make
-mismatch``), and releases 0.23 to 0.28 mV under its trip point. That offset is kept on
-purpose, because each millivolt of it releases ``trig`` 12 ns earlier after a hit.
+Set ``vth`` at the baseline of ``out`` plus the threshold charge times the gain. The trigger
+is characterised with a 1 fC threshold. Thresholds of a few tens of fC fail: the threshold
+servo cannot follow ``vth`` that far over the baseline, and hits below the threshold
+trigger. The pin drives only gates. Its DC current is under 2 fA in simulation at every
+corner (project row ``vth_current``, run I), so a threshold DAC of 10 kohm, which every
+bench uses, moves the threshold by under 1 uV. The baseline is not trimmed, lies between
+0.38 and 0.49 V over the corners and crossings with 1 nA of leakage, and moves with the
+leakage, so read it from ``out`` with no hits and the detector connected. It also falls by
+0.56 mV for each degree that the temperature rises (ss_cold against ss_hot, run I), so set
+``vth`` again from the baseline whenever the temperature moves. A threshold of 1 fC is 8 mV
+over the baseline, so some 14 degrees of cooling bring the baseline up to it, and a few more
+leave ``trig`` high with no hit. The discriminator trips 1.2 to 1.8 mV over ``vth`` on a
+slow ramp (row ``disc_trip_point``, run I), with a spread of 1.6 mV sigma between channels
+(30 mismatch samples of ``disc_trip``, ``make mismatch``), and releases 0.23 to 0.28 mV
+under its trip point. On a slow ramp ``trig`` toggles several times as ``out`` falls back
+through the release point, while shaped pulses give one edge each way. The trip offset is
+kept on purpose, because each millivolt of it releases ``trig`` 12 ns earlier after a hit.
 
 Load ``out`` with at most 2 pF, which the characterisation uses. ``trig`` is driven by a
 CMOS stage of a 1 um NMOS and a 2 um PMOS at the minimum length, and into 1 pF it rises in 5.2 to 9.0 ns and falls in 2.7 to 5.6 ns from 10 to 90 % (``trig_release``,
@@ -320,7 +333,8 @@ the row names.
      - +1.82
      - within 3 (project row)
      - extracted discriminator alone, run I
-   * - Discriminator hysteresis, slow ramp (mV)
+   * - Discriminator hysteresis, slow ramp (mV); ``trig`` toggles several times as
+       ``out`` falls back through the release point
      - 0.23
      - 0.28
      - 0.28
@@ -452,6 +466,12 @@ The leakage rows of the sign-off hold at every corner (run I). With 10 nA out of
 10 fC gain moves by -0.7 to -1.2 % against its value with 1 nA into it, and ``out`` stays
 within 0.09 mV over the 50 us before the hit. With 100 nA into ``in`` the gain moves by +0.5
 to +2.0 % and the undershoot after 100 fC is at most 0.018 % of the peak.
+
+These leakage ranges hold for the gain and the undershoot only. The self-trigger is
+characterised with 1 nA into ``in``. With 100 nA or more into ``in``, and ``vth`` set 1 fC
+over the raised baseline, it fails: one hit gives several triggers, or none. At 300 nA the
+baseline lies at 0.89 V at tt and 0.94 V at ss_hot (``make characterise``), and the largest
+hits clip at the supply.
 
 A hit of the wrong sign (charge drawn out of ``in``) takes ``out`` down to about ``vss``
 for a few hundred nanoseconds. Mf and its copies saturate together at the replica current
@@ -682,7 +702,8 @@ The model is linear. Against the transistors' peaks in 1 fC steps from 1 to 100 
 (``make characterise``, nonlinearity 0.100 %), the model's peaks (gain 8.053 mV/fC, ``make
 records``) lie -0.07 to +0.43 % off. The model has no
 swing limit, no large-signal behaviour of Mf, no supply or temperature dependence within
-one set of parameters, no start-up and no discriminator delay. Its trigger times are
+one set of parameters, no start-up, no discriminator delay and none of the toggles of
+``trig`` on a slow ramp through the release point. Its trigger times are
 therefore earlier than the transistors' by the discriminator's delay. At 1 ns steps it runs
 a 10 ms record in 188 to 198 s, 78 to 173 times faster than the transistor channel
 (``make records``, wall-clock time on a shared machine, so the ratio moves from run to

@@ -467,3 +467,49 @@ are named.
        trip sigma is 1.63 mV, so the release point lies 5.7 sigma over the baseline and the
        trip 3.6 sigma under a 2 fC peak. Three samples trip more than 3 mV over the source.
      - ``make mismatch`` on ``chain`` and ``disc_trip`` (``doc/mismatch.rst``)
+
+Review of the datasheet's conditions of use
+-------------------------------------------
+
+Five cases outside the rows of the sign-off showed the datasheet and the README claiming more
+than the channel does. No row of the specification is missed by them, and no circuit
+changed: each fix narrows the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With 100 nA or more into ``in``, a hit gives several triggers or none; at 300 nA
+       the largest hits clip.
+     - serious
+     - The self-trigger is stated for 1 nA only.
+     - no bench; the datasheet's leakage section
+   * - V2
+     - Thresholds of a few tens of fC trigger on smaller hits: the threshold servo does
+       not follow ``vth`` that far.
+     - serious
+     - The trigger is stated for a 1 fC threshold.
+     - no bench; the datasheet's ``vth`` paragraph
+   * - V3
+     - The baseline falls 0.56 mV per degree (run I): cooling some 15 degrees after
+       ``vth`` is set holds ``trig`` high.
+     - serious
+     - The slope is given, with ``vth`` set again.
+     - no bench; the ``out`` rows of both ports tables
+   * - V4
+     - On a slow ramp ``trig`` toggles several times through the release point.
+     - minor (shaped pulses give one edge each way)
+     - Stated, and listed among the model's omissions.
+     - no bench; the datasheet's ``vth`` paragraph
+   * - V5
+     - At ff and 85 C the ``iref`` pin rests under the 0.85 V compliance that
+       the datasheet gave.
+     - serious
+     - The compliance figure is gone.
+     - no bench; the ``iref`` rows of both ports tables

@@ -7,7 +7,10 @@ an 8 pF capacitor turn the CSA's exponential tail back into a clean charge impul
 shaper (pole-zero cancellation). Mf and its copies share one gate, set by a replica that
 stands on a reference finger of the input device, so the cancellation holds over process,
 supply and temperature. The replica gives each copy 34 nA at tt, so Mf carries leakage of
-either sign, up to 10 nA out of `in` and 100 nA into it. A second-order shaper with T-network
+either sign: the gain and the undershoot hold from 10 nA out of `in` to 100 nA into it, but
+the self-trigger is characterised with 1 nA into `in` only. With 100 nA or more into `in` it
+fails (several triggers on one hit, or none), and at 300 nA the largest hits clip at the
+supply. A second-order shaper with T-network
 feedback gives the analog output (8.1 mV/fC and 79 ns peaking at tt, run I below), and a
 continuous-time discriminator on that output gives the self-trigger. Its threshold input
 `vth` drives only gates, and `trig` is driven by a CMOS stage that moves a route. The aim is
@@ -184,7 +187,7 @@ configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the
 sigma in its fourth digit, the two `leakage_out` figures at ff_cold in their third, and the
 `vth_current` figures, which are numerical noise of 0.1 to 1.5 fA. The
 discriminator is extracted by `signoff` finger by finger, and its 59 devices take about
-half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only documents.
+half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only documents and comments.
 
 ## Ports of `scarf_channel`
 
@@ -193,14 +196,15 @@ half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only docume
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply |
 | `in` | input | 0.58 to 0.67 V DC over the corners | detector, positive charge |
 | `inj` | input | step of Q / 100 fF | test charge through Ctest |
-| `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V over the corners | reference current |
-| `vth` | input | baseline plus threshold, from a source of up to 10 kohm | discriminator threshold, on gates only (under 2 fA in simulation, row at most 80 nA) |
-| `out` | output | baseline 0.42 to 0.49 V over the corners (run I) and 0.38 to 0.49 V with the crossings (`make crossings`), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
+| `iref` | input | 10 uA into the pin, which rests at 0.86 to 0.93 V at the four corners and lower at ff and 85 C | reference current |
+| `vth` | input | baseline plus a threshold of 1 fC as characterised (a few tens of fC fail), from a source of up to 10 kohm | discriminator threshold, on gates only (under 2 fA in simulation, row at most 80 nA) |
+| `out` | output | baseline 0.42 to 0.49 V over the corners (run I) and 0.38 to 0.49 V with the crossings (`make crossings`), 0.56 mV lower for each degree warmer (some 14 degrees use up a 1 fC threshold, so `vth` is set again when the temperature moves), +0.8 V at 100 fC, and about 1.5 mV higher for each nA of leakage into `in` | shaper output into 2 pF |
 | `trig` | output | 0 or `vdd`, into 1 pF a rise of 5 to 9 ns and a fall of 3 to 6 ns (10 to 90 %, run I) | discriminator output, onto a route and the next gate |
 
 The level of `in` comes from the `chain` bench of run I at the four corners (0.584 to
 0.673 V), that of `iref` from operating points of the channel of run H, the previous version,
-whose bias tree is unchanged, and the shift of `out` with leakage from `make characterise`.
+whose bias tree is unchanged, the fall of `out` with temperature from its baselines at
+ss_cold and ss_hot in run I, and the shift of `out` with leakage from `make characterise`.
 
 ## Layout of the repository
 
