@@ -187,7 +187,10 @@ configuration at SIGNOFF PASS, and its `values.csv` equalled run I's but for the
 sigma in its fourth digit, the two `leakage_out` figures at ff_cold in their third, and the
 `vth_current` figures, which are numerical noise of 0.1 to 1.5 fA. The
 discriminator is extracted by `signoff` finger by finger, and its 59 devices take about
-half of `signoff/scarf.toml`'s 50 CPU minutes. Later commits changed only documents and comments.
+half of `signoff/scarf.toml`'s 50 CPU minutes. A clean clone of 79180d7, which changed only
+documents and one comment, took 7 min 2 s and 37 min 15 s (user 36 min 15 s, sys 1 min 0 s)
+with 8 cores and an empty `HOME`, and ended on `123 passed, 0 failed` with every
+configuration at SIGNOFF PASS. Later commits changed only the README.
 
 ## Ports of `scarf_channel`
 
