@@ -92,17 +92,17 @@ Ports
    * - ``out``
      - output
      - baseline 0.38 to 0.49 V with 1 nA of leakage, 0.56 mV lower for each degree warmer
-       (some 14 degrees use up a 1 fC threshold, so ``vth`` is set again when the
-       temperature moves), +0.8 V at 100 fC
+       (so ``vth`` is set again when the temperature moves), +0.8 V at 100 fC
      - shaped pulse, into at most 2 pF
    * - ``trig``
      - output
      - 0 or ``vdd``
      - discriminator output, onto a route of up to 1 pF and the next gate
 
-The level of ``in`` comes from the ``chain`` bench of run I at the four corners, and that of
+The level of ``in`` comes from the ``chain`` bench of run I at the four corners, that of
 ``iref`` from operating points of the channel of run H, the previous version, whose bias tree
-is unchanged.
+is unchanged, and the fall of ``out`` with temperature from its baselines at ss_cold and
+ss_hot in run I, on the channel with its drawn blocks extracted.
 
 Connecting SCARF
 ----------------

@@ -190,7 +190,7 @@ discriminator is extracted by `signoff` finger by finger, and its 59 devices tak
 half of `signoff/scarf.toml`'s 50 CPU minutes. A clean clone of 79180d7, which changed only
 documents and one comment, took 7 min 2 s and 37 min 15 s (user 36 min 15 s, sys 1 min 0 s)
 with 8 cores and an empty `HOME`, and ended on `123 passed, 0 failed` with every
-configuration at SIGNOFF PASS. Later commits changed only the README.
+configuration at SIGNOFF PASS. Later commits changed only documents.
 
 ## Ports of `scarf_channel`
 
